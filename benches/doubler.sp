@@ -1,0 +1,74 @@
+tobdoublerail doubler stage driven by clkgen and the booster
+*------------------------------------------------------------------------------
+* doubler.sp  stage 2 toggling every decision, charge through its switches
+*------------------------------------------------------------------------------
+.include ../cells/clkgen.spice
+.include ../cells/booster.spice
+.include ../cells/doubler.spice
+
+.param iload = 10u
+.param v1 = {2*vdd - 0.4}
+
+*---- supply
+vdd    vdd   0     {vdd}
+
+*---- clock, 20 MHz through 100 Ohm
+vclk   clks  0     pulse(0 {vdd} 5n 0.5n 0.5n 24.5n 50n)
+rclk   clks  clk   100
+
+*---- enable and pump request, both held high
+ven    ens   0     {vdd}
+ren    ens   en    1k
+rpump  ens   pump  1k
+
+*---- clock generator with its stage-1 loads
+* Each stage-1 plate drives a 16 pF flying capacitor resting near 3.2 V.
+xclkgen clk en pump strobe cka1 ckb1 ga1 gb1 pa pb ga gb vdd 0  clkgen
+cstrobe strobe 0   50f
+vfly   fly   0     3.2
+xca1   cka1  flya  sky130_fd_pr__cap_mim_m3_1  w=89.3 l=89.3
+xcb1   ckb1  flyb  sky130_fd_pr__cap_mim_m3_1  w=89.3 l=89.3
+rfa    flya  fly   50
+rfb    flyb  fly   50
+cga1   ga1   0     0.3p
+cgb1   gb1   0     0.3p
+
+*---- V1, split so the stage input is measured alone
+* The booster and the level-up stages take vhi, the NMOS switches vin.
+vhi    vhis  0     {v1}
+rhi    vhis  vhi   10
+chi    vhi   0     3p
+vin    vins  0     {v1}
+rin    vins  vin   10
+
+*---- booster and stage under test
+xboost pa pb ga gb cka2 ckb2 ga2 gb2 vhi vdd 0  booster
+xstage vin dvout vhi vnh cka2 ckb2 ga2 gb2 0  doubler
++      cside=44.6 cbottom=32f cup=7 wn=10 wp=16
+
+*---- NMOS gate level as in the top cell
+xrht   vout  vnh   0  sky130_fd_pr__res_high_po  w=0.35 l=890
+xrhb   vnh   vhi   0  sky130_fd_pr__res_high_po  w=0.35 l=110
+xch    vnh   0     sky130_fd_pr__cap_mim_m3_1  w=22.2 l=22.2
+
+*---- output held near 5.5 V
+vmeter dvout vout  0
+cload  vout  0     100p
+rhold  vout  vhold 1k
+vhold  vhold 0     5.5
+iload  vout  0     {iload}
+
+.ic v(vout)=5.5 v(xstage.fa)={v1} v(xstage.fb)={v1}
+
+.control
+set num_threads=1
+save v(vout) v(pa) i(vmeter) i(vin)
+tran 0.5n 1.2u
+
+let iout = i(vmeter)
+let iin = -i(vin)
+set wr_singlescale
+set wr_vecnames
+wrdata doubler.dat v(vout) v(pa) iout iin
+.endc
+.end

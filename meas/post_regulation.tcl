@@ -1,0 +1,89 @@
+#------------------------------------------------------------------------------
+# post_regulation.tcl  figures of the regulation record
+#------------------------------------------------------------------------------
+source [file join [file dirname [file normalize [info script]]] meas.tcl]
+
+set record [meas::read_record [file join $env(SIGNOFF_DIR) regulation.dat]]
+set times  [meas::times $record]
+set vdd    $env(SIGNOFF_VDD)
+set iload  [meas::number $env(SIGNOFF_ILOAD)]
+
+proc column {name} {
+    return [meas::column $::record $name]
+}
+
+#---- window
+# The first microsecond is left out, so the larger packets that follow the
+# resting start never reach the figures.
+set from 1e-6
+set to   4e-6
+if {[lindex $times end] < $to} {
+    error "post_regulation: the record stops at [lindex $times end] s, short of $to s"
+}
+
+#---- output
+set vout [column v(vout)]
+set vout_v    [meas::mean $times $vout $from $to]
+set ripple_mv [expr {1e3 * [meas::ripple $times $vout $from $to]}]
+set v1_v      [meas::mean $times [column v(xdut.v1)] $from $to]
+
+#---- supply
+set idd_ua [expr {-1e6 * [meas::mean $times [column i(vdd)] $from $to]}]
+set efficiency_pct [expr {100.0 * $vout_v * $iload / ($vdd * $idd_ua * 1e-6)}]
+
+puts "vout_v = $vout_v"
+puts "ripple_mv = $ripple_mv"
+puts "idd_ua = $idd_ua"
+puts "efficiency_pct = $efficiency_pct"
+puts "v1_v = $v1_v"
+
+#---- packets
+# A toggle is any edge of the stage-1 plate phase PA. The step is taken
+# 20 ns after the edge, once the stage-2 transfer has settled.
+set toggles {}
+foreach time [meas::crossings $times [column v(xdut.pa)] [expr {$vdd / 2}]] {
+    if {$time > $from && $time < $to - 25e-9} {
+        lappend toggles $time
+    }
+}
+puts "toggles = [llength $toggles]"
+if {[llength $toggles] > 0} {
+    set steps [meas::steps_at $times $vout $toggles 20e-9]
+    set packet_mv     [expr {1e3 * [tcl::mathop::+ {*}$steps] / [llength $steps]}]
+    set packet_max_mv [expr {1e3 * [tcl::mathfunc::max {*}$steps]}]
+    puts "packet_mv = $packet_mv"
+    puts "packet_max_mv = $packet_max_mv"
+} else {
+    puts "note: no toggle between $from s and $to s, so no packet figure"
+}
+
+#---- switch drive
+# Least |Vgs| of each transfer switch while its phase holds it on, 3 ns of
+# gate movement left out at each edge, against the bench's threshold
+# references.
+set vth_n_v [meas::mean $times [column v(vtn)] $from $to]
+set vth_p_v [expr {-[meas::mean $times [column v(vtp)] $from $to]}]
+set vin [dict create 1 [lrepeat [llength $times] $vdd] 2 [column v(xdut.v1)]]
+set half [dict create 1 [expr {$vdd / 2}] 2 [expr {$v1_v / 2}]]
+
+set overdrive_min_v {}
+foreach stage {1 2} {
+    set path xdut.xstage$stage
+    set threshold [dict get $half $stage]
+    foreach side {a b} other {b a} {
+        set pmos [lmap f [column v($path.f$side)] g [column v($path.pg$side)] {expr {$f - $g}}]
+        set nmos [lmap g [column v($path.gn$side)] s [dict get $vin $stage] {expr {$g - $s}}]
+        set gate_phase  [column v(xdut.g$side$stage)]
+        set plate_phase [column v(xdut.ck$other$stage)]
+        dict set least s${stage}p$side [dict get [meas::least_while $times $pmos $gate_phase $threshold 3e-9] value]
+        dict set least s${stage}n$side [dict get [meas::least_while $times $nmos $plate_phase $threshold 3e-9] value]
+    }
+    foreach kind {p n} vth [list $vth_p_v $vth_n_v] {
+        set value [expr {min([dict get $least s${stage}${kind}a], [dict get $least s${stage}${kind}b])}]
+        puts "vgs_s$stage${kind}_v = $value"
+        lappend overdrive_min_v [expr {$value - $vth}]
+    }
+}
+puts "vth_n_v = $vth_n_v"
+puts "vth_p_v = $vth_p_v"
+puts "overdrive_min_v = [tcl::mathfunc::min {*}$overdrive_min_v]"
