@@ -64,7 +64,8 @@ let high = v(vdd)[0]*0.9
 meas tran strobe_w trig v(strobe) val=$&half rise=3 targ v(strobe) val=$&half fall=3
 let strobe_high_ns = strobe_w*1e9
 
-*---- currents, idle over one clock period before the enable
+*---- supply current, idle over one CLK period before the enable and
+* active over two periods that toggle at every decision
 meas tran idle_avg avg i(vdd) from=20n to=70n
 meas tran active_avg avg i(vdd) from=155n to=255n
 let idle_ua = -idle_avg*1e6
@@ -80,7 +81,7 @@ let ga_high = v(ga) gt half
 let upper = length(ga_high) - 1
 let lower = upper - 1
 let changes = abs(ga_high[1,$&upper] - ga_high[0,$&lower])
-let toggles = mean(changes)*length(changes)
+let toggles = floor(mean(changes)*length(changes) + 0.5)
 
 *---- toggles expected from the pattern
 * A decision counts when PUMP is high at its capture and EN was high at the

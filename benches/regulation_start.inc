@@ -21,3 +21,5 @@
 +   v(xdut.xstage2.lub)={v1star} v(xdut.xstage2.lubb)=5.5
 +   v(xdut.xcomp.q)=0            v(xdut.xcomp.qb)={vdd}
 
++   v(xdut.xclkgen.phase)={vdd}  v(xdut.xclkgen.phase_b)=0    v(xdut.xclkgen.phase_slave)=0
++   v(xdut.xclkgen.ens)={vdd}    v(xdut.xclkgen.ens_b)=0      v(xdut.xclkgen.enable_slave)={vdd}

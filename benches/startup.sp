@@ -11,8 +11,8 @@ tobdoublerail start-up from 0 V
 
 .param iload = 10u
 
-*---- supply
-vdd    vdd   0     {vdd}
+*---- supply, ramped from 0 V in 100 ns
+vdd    vdd   0     pwl(0 0 100n {vdd})
 
 *---- clock, 20 MHz through 100 Ohm
 vclk   clks  0     pulse(0 {vdd} 5n 0.5n 0.5n 24.5n 50n)
@@ -35,13 +35,14 @@ cload  vout  0     100p
 iload  vout  0     {iload}
 
 *---- start from 0 V
-.include startup_start.inc
+* Every node starts at 0 V with the supply, so no junction sees a forward
+* bias that the circuit itself did not make.
 
 .control
 set num_threads=1
 save v(vout) v(en) v(xdut.fb) v(vref)
 .include stress_save.inc
-tran 1n 16u
+tran 1n 16u uic
 
 set wr_singlescale
 set wr_vecnames

@@ -33,7 +33,16 @@ proc meas::least_while {times values phase threshold guard} {
         set from [expr {$from + $guard}]
         set to   [expr {$to - $guard}]
         if {$to <= $from} continue
-        lassign [meas::window $times $values $from $to] window_times window_values
+
+        # The window ends are interpolated, so a window shorter than one
+        # simulator step still counts.
+        set window_times  [list $from $to]
+        set window_values [list [meas::value_at $times $values $from] \
+                                [meas::value_at $times $values $to]]
+        set first [expr {[lsearch -sorted -real -bisect $times $from] + 1}]
+        set last  [lsearch -sorted -real -bisect $times $to]
+        lappend window_times  {*}[lrange $times $first $last]
+        lappend window_values {*}[lrange $values $first $last]
         foreach t $window_times v $window_values {
             if {$least eq "" || $v < [dict get $least value]} {
                 set least [dict create value $v time $t]

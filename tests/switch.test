@@ -25,6 +25,13 @@ test switch-1.4 {a phase never on for two guards fails} -body {
     meas::least_while $times [meas::column $record vgs] [meas::column $record v(ga)] 0.9 15e-9
 } -returnCodes error -match glob -result {least_while: the phase is never above 0.9 *}
 
+test switch-1.5 {a window shorter than one step at the record end counts} -body {
+    set short_times  {0.0 1e-9 2e-9 3e-9}
+    set short_phase  {0.0 0.0 0.0 1.8}
+    set short_drive  {0.0 0.0 3.0 2.0}
+    dict get [meas::least_while $short_times $short_drive $short_phase 0.9 0.2e-9] value
+} -match within -result {2.2 1e-9}
+
 #---- output steps
 
 set record [meas::read_record [case steps.dat]]
