@@ -31,10 +31,10 @@ xdut    clk en pump strobe cka1 ckb1 ga1 gb1 pa pb ga gb vdd 0  clkgen
 *---- stage-1 flying capacitors
 * Each top plate sits near the 3.2 V that stage 1 holds in regulation.
 vfly    fly       0  3.2
-xfly_a  top_a     cka1  sky130_fd_pr__cap_mim_m3_1  w=77.5 l=77.5
+xfly_a  top_a     cka1  sky130_fd_pr__cap_mim_m3_1  w=89.3 l=89.3
 rfly_a  top_a     fly   50
 cbot_a  cka1      0     0.12p
-xfly_b  top_b     ckb1  sky130_fd_pr__cap_mim_m3_1  w=77.5 l=77.5
+xfly_b  top_b     ckb1  sky130_fd_pr__cap_mim_m3_1  w=89.3 l=89.3
 rfly_b  top_b     fly   50
 cbot_b  ckb1      0     0.12p
 

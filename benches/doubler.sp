@@ -26,8 +26,8 @@ rpump  ens   pump  1k
 xclkgen clk en pump strobe cka1 ckb1 ga1 gb1 pa pb ga gb vdd 0  clkgen
 cstrobe strobe 0   50f
 vfly   fly   0     3.2
-xca1   cka1  flya  sky130_fd_pr__cap_mim_m3_1  w=89.3 l=89.3
-xcb1   ckb1  flyb  sky130_fd_pr__cap_mim_m3_1  w=89.3 l=89.3
+xca1   flya  cka1  sky130_fd_pr__cap_mim_m3_1  w=89.3 l=89.3
+xcb1   flyb  ckb1  sky130_fd_pr__cap_mim_m3_1  w=89.3 l=89.3
 rfa    flya  fly   50
 rfb    flyb  fly   50
 cga1   ga1   0     0.3p
@@ -44,7 +44,7 @@ rin    vins  vin   10
 *---- booster and stage under test
 xboost pa pb ga gb cka2 ckb2 ga2 gb2 vhi vdd 0  booster
 xstage vin dvout vhi vnh cka2 ckb2 ga2 gb2 0  doubler
-+      cside=44.6 cbottom=32f cup=7 wn=10 wp=16
++      cside=44.6 cup=7 wn=10 wp=16
 
 *---- NMOS gate level as in the top cell
 xrht   vout  vnh   0  sky130_fd_pr__res_high_po  w=0.35 l=890

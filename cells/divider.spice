@@ -30,7 +30,11 @@ xrd2   VSS  VSS  VSS  sky130_fd_pr__res_high_po  w=0.69 l=850
 * The units' own poly capacitance lags FB by many decisions, so the MIM
 * pair sets the high-frequency ratio to the DC one, Cbot = 4.5 Ctop less
 * the comparator input.
-xctop  TOP  FB   sky130_fd_pr__cap_mim_m3_1  w=15.7 l=15.7
-xcbot  FB   VSS  sky130_fd_pr__cap_mim_m3_1  w=33.3 l=33.3
+* 1 pF and 4.45 pF, bottom plates on TOP and VSS so FB sees no metal-3
+* parasitic. The top capacitor's own parasitic (kit metal-3 figures) loads
+* TOP.
+xctop  FB   TOP  sky130_fd_pr__cap_mim_m3_1  w=22.2 l=22.2
+xcbot  FB   VSS  sky130_fd_pr__cap_mim_m3_1  w=47.0 l=47.0
+cptop  TOP  VSS  9.7f
 
 .ends divider

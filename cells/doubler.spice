@@ -1,20 +1,19 @@
 *------------------------------------------------------------------------------
 * doubler.spice  cross-coupled voltage doubler stage with level-up gates
 *------------------------------------------------------------------------------
-* The flying capacitors' MIM bottom plates sit on the clock side (CKA, CKB).
-* Parameters set the stage: flying capacitor side, switch widths, and the
-* bottom-plate parasitic estimated from the kit's metal-3 capacitance
-* (12.37 aF/um2 area, 40.99 aF/um fringe).
+* Every MIM has its bottom plate (second terminal) on the driven side, and
+* its bottom-plate parasitic to VSS from the kit's metal-3 capacitance,
+* 12.37 aF/um2 of area and 40.99 aF/um of edge.
 * A bench must .ic the level-up latches (lua, lub, luab, lubb) and the NMOS
 * gates (gna, gnb) for a defined start.
 .subckt doubler VIN VOUT VLO VNH CKA CKB GA GB VSS
-+ cside=89.3 cbottom=114f cup=9.9 wn=20 wp=40
++ cside=89.3 cup=9.9 wn=20 wp=40
 
 *---- flying capacitors
-xca    CKA  fa   sky130_fd_pr__cap_mim_m3_1  w={cside} l={cside}
-xcb    CKB  fb   sky130_fd_pr__cap_mim_m3_1  w={cside} l={cside}
-cpa    CKA  VSS  {cbottom}
-cpb    CKB  VSS  {cbottom}
+xca    fa   CKA  sky130_fd_pr__cap_mim_m3_1  w={cside} l={cside}
+xcb    fb   CKB  sky130_fd_pr__cap_mim_m3_1  w={cside} l={cside}
+cpa    CKA  VSS  {cside*cside*12.37e-18 + 4*cside*40.99e-18}
+cpb    CKB  VSS  {cside*cside*12.37e-18 + 4*cside*40.99e-18}
 
 *---- NMOS charge switches
 * Each gate takes the opposite flying node through cna/cnb. Width from a
@@ -24,8 +23,10 @@ xmnb   fb   gnb  VIN  VIN  sky130_fd_pr__nfet_g5v0d10v5  w={wn}  l=0.5  ad={wn*0
 
 *---- NMOS gate coupling
 * 0.5 pF against about 40 fF of gate load passes 93 % of the flying swing.
-xcna   fb   gna  sky130_fd_pr__cap_mim_m3_1  w=15.6 l=15.6
-xcnb   fa   gnb  sky130_fd_pr__cap_mim_m3_1  w=15.6 l=15.6
+xcna   gna  fb   sky130_fd_pr__cap_mim_m3_1  w=15.6 l=15.6
+xcnb   gnb  fa   sky130_fd_pr__cap_mim_m3_1  w=15.6 l=15.6
+cpna   fb   VSS  5.6f
+cpnb   fa   VSS  5.6f
 
 *---- NMOS gate restore
 * Cross-coupled restorers pull the low gate exactly to VNH, which sits a
@@ -56,15 +57,19 @@ xmib2  gbb  GB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29 a
 *---- level-up latches
 * Latches between VLO and VOUT, flipped through cup from the gate phase
 * and its complement. Weak long devices so the coupled step wins.
-xcua   GA   lua  sky130_fd_pr__cap_mim_m3_1  w={cup} l={cup}
-xcuab  gab  luab sky130_fd_pr__cap_mim_m3_1  w={cup} l={cup}
+xcua   lua  GA   sky130_fd_pr__cap_mim_m3_1  w={cup} l={cup}
+xcuab  luab gab  sky130_fd_pr__cap_mim_m3_1  w={cup} l={cup}
+cpua   GA   VSS  {cup*cup*12.37e-18 + 4*cup*40.99e-18}
+cpuab  gab  VSS  {cup*cup*12.37e-18 + 4*cup*40.99e-18}
 xmla1  lua  luab VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5  w=0.5  l=1    ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmla2  lua  luab VLO  VLO  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=1    ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmla3  luab lua  VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5  w=0.5  l=1    ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmla4  luab lua  VLO  VLO  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=1    ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-xcub   GB   lub  sky130_fd_pr__cap_mim_m3_1  w={cup} l={cup}
-xcubb  gbb  lubb sky130_fd_pr__cap_mim_m3_1  w={cup} l={cup}
+xcub   lub  GB   sky130_fd_pr__cap_mim_m3_1  w={cup} l={cup}
+xcubb  lubb gbb  sky130_fd_pr__cap_mim_m3_1  w={cup} l={cup}
+cpub   GB   VSS  {cup*cup*12.37e-18 + 4*cup*40.99e-18}
+cpubb  gbb  VSS  {cup*cup*12.37e-18 + 4*cup*40.99e-18}
 xmlb1  lub  lubb VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5  w=0.5  l=1    ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmlb2  lub  lubb VLO  VLO  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=1    ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmlb3  lubb lub  VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5  w=0.5  l=1    ad=0.15 as=0.15 pd=1.58 ps=1.58

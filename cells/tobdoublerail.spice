@@ -8,9 +8,9 @@ xclkgen  CLK EN PUMP STROBE CKA1 CKB1 GA1 GB1 PA PB GA GB VDD VSS  clkgen
 
 *---- stage 1, VDD to V1
 * 16 pF and 4 pF give Cp = C1 C2 / (C1 + 4 C2) = 2.0 pF, a 45 mV packet
-* at fast_hot into 100 pF. Bottom plates from the kit's metal-3 figures.
+* at fast_hot into 100 pF.
 xstage1  VDD V1 VSS VNH1 CKA1 CKB1 GA1 GB1 VSS  doubler
-+        cside=89.3 cbottom=114f cup=9.9 wn=20 wp=40
++        cside=89.3 cup=9.9 wn=20 wp=40
 
 *---- booster on V1
 xbooster PA PB GA GB CKA2 CKB2 GA2 GB2 V1 VDD VSS  booster
@@ -19,11 +19,11 @@ xbooster PA PB GA GB CKA2 CKB2 GA2 GB2 V1 VDD VSS  booster
 * A quarter of stage 1 in capacitance and about half in switch width,
 * with a 0.1 pF level-up coupling for the 3 V gate phases.
 xstage2  V1 VOUT V1 VNH2 CKA2 CKB2 GA2 GB2 VSS  doubler
-+        cside=44.6 cbottom=32f cup=7 wn=10 wp=16
++        cside=44.6 cup=7 wn=10 wp=16
 
 *---- V1 reservoir
 * Holds V1 while the booster lifts a stage-2 plate and the stage-1
-* transfer switches are both open.
+* transfer switches are both open. MIM bottom plates here sit on VSS.
 xcv1     V1   VSS  sky130_fd_pr__cap_mim_m3_1  w=38.6 l=38.6
 
 *---- NMOS gate levels

@@ -6,7 +6,8 @@ namespace eval meas {}
 
 #---- reading
 
-# Returns a dict cell -> {ports {...} devices {name {nodes {...} model ...}}}
+# Returns a dict cell -> {ports {...} devices {name {nodes {...} model ...
+# parameters {...}}}}
 # with every name in lower case, as ngspice folds them.
 proc meas::read_netlist {paths} {
     set cells [dict create]
@@ -67,7 +68,8 @@ proc meas::read_netlist {paths} {
                     error "read_netlist: $path line $number has no model: $line"
                 }
                 dict set cells $cell devices $keyword \
-                    [dict create nodes [lrange $nodes 0 end-1] model [lindex $nodes end]]
+                    [dict create nodes [lrange $nodes 0 end-1] model [lindex $nodes end] \
+                         parameters [lrange $tokens [llength $nodes]+1 end]]
             }
         }
         if {$cell ne ""} {

@@ -20,15 +20,15 @@ test probes-1.1 {cells, ports and parameters} -body {
 
 test probes-1.2 {continuation lines join and comment lines drop} -body {
     list [dict keys [dict get $netlist pump devices]] [dict get $netlist pump devices xmpa]
-} -result {{xmna xmpa xmg xcf} {nodes {vout gpa fa vout} model sky130_fd_pr__pfet_g5v0d10v5}}
+} -result {{xmna xmpa xmg xcf} {nodes {vout gpa fa vout} model sky130_fd_pr__pfet_g5v0d10v5 parameters {w={wp} l=0.5 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}}}}
 
 test probes-1.3 {an inline comment drops} -body {
     dict get $netlist lift devices xmn
-} -result {nodes {out in vss vss} model sky130_fd_pr__nfet_g5v0d10v5}
+} -result {nodes {out in vss vss} model sky130_fd_pr__nfet_g5v0d10v5 parameters {w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58}}
 
 test probes-1.4 {an instance with parameters} -body {
     dict get $netlist sample_top devices xstage2
-} -result {nodes {v1 vout ck2 g2 vss} model pump}
+} -result {nodes {v1 vout ck2 g2 vss} model pump parameters wn=8}
 
 #---- probe table check
 
