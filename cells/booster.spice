@@ -31,8 +31,8 @@ cwgb   GB2  VSS 10f
 .subckt booster_lift IN OUT VHI VDD VSS wpo=40 wno=16 wpd=6 wnd=3
 
 *---- input delay and complement on VDD
-* Three slow inverters hold the lifted plate back until the stage-1
-* transfer switch that feeds VHI has closed.
+* The long-channel middle inverter holds the lifted plate back about 2 ns,
+* until the stage-1 transfer switch that feeds VHI has closed.
 xmi1   inb  IN   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmi2   inb  IN   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmi3   ind  inb  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -28,9 +28,10 @@ are schematic figures.
      - moderate
      - Budgets restated with Cp and V1*. The design uses C1 = 16 pF,
        C2 = 4 pF (Cp = 2.0 pF) and a 3 pF reservoir on V1.
-     - regulation prints v1_v and the output step per toggle. At tt, 10 uA:
-       v1_v 3.11 V, packet 21 mV (raw step 20 ns after a toggle, droop
-       included). slow_cold and fast_hot are printed by the sign-off run.
+     - regulation prints v1_v and the output step per toggle (raw step
+       20 ns after a toggle, droop included). Sign-off run, 10 uA: v1_v
+       3.11, 3.01 and 3.21 V and steps of 21.0, 11.0 and 32.3 mV at tt,
+       slow_cold and fast_hot.
    * - R2
      - A clock-generator fault that toggles on one CLK edge only adds one
        droop step to the ripple and fails no row.
@@ -45,10 +46,12 @@ are schematic figures.
      - PMOS transfer gates from a level-up stage on their own gate phases,
        in the order: active PMOS opens, its plate falls, the other plate
        rises, the other PMOS closes. NMOS stay cross-coupled.
-     - doubler bench (clkgen, booster and stage 2, toggling every decision).
-       At tt: reverse charge 4.1 % through the PMOS pair and 0.8 % through
-       the NMOS pair, dip ahead of a packet 7.7 mV. Held at 5 % by a row of
-       the project's own at every corner.
+     - doubler bench (clkgen, booster and stage 2, toggling every
+       decision), held at 5 % by a row of the project's own. Sign-off run:
+       3.7, 9.4 and 1.6 % through the PMOS pair at tt, slow_cold and
+       fast_hot, 0.6, 1.7 and 0.3 % through the NMOS pair, dips ahead of a
+       packet of 7.7, 5.1 and 9.6 mV. Missed at slow_cold and listed in
+       the open items.
    * - R4
      - Cross-coupled stage-1 switches get only V1* - VDD of gate drive,
        about 1.35 V at slow_cold.
@@ -57,11 +60,13 @@ are schematic figures.
        NMOS gates are coupled from the opposite flying node and restored to
        VNH by cross-coupled restorers, so the off gate sits exactly at VNH
        and the on gate at VNH plus 93 % of the swing.
-     - regulation prints the least |Vgs| of each conducting switch against a
-       threshold reference. At tt, 10 uA: least overdrive 0.64 V, on the
-       stage-1 NMOS (|Vgs| 1.39 V, threshold 0.75 V). The 1 V aim at
-       slow_cold is not met yet, because VNH1 sits only about 0.25 V above
-       VDD.
+     - regulation prints the least |Vgs| of each conducting switch against
+       a threshold reference. Sign-off run, 10 uA: stage-1 NMOS |Vgs| 1.44,
+       1.44 and 1.45 V against thresholds of 0.75, 0.86 and 0.62 V at tt,
+       slow_cold and fast_hot, so 0.57 V of overdrive at slow_cold. The 1 V
+       aim is not met. The coupled swing is V1 - VDD, not VDD, because the
+       opposite node has already shared its charge with V1, and VNH1 can
+       sit only about 0.25 V over VDD before the off switch conducts.
    * - R5
      - At start-up and at an enable restart, flying nodes run ahead of the
        switch wells and forward-bias their junctions.
@@ -69,9 +74,11 @@ are schematic figures.
      - Transfer PMOS wells switched to the higher of flying node and output;
        NMOS in isolated p-wells on VIN.
      - startup and restart print junction_fwd_max_v, held at 0.4 V by rows
-       of the project's own. At tt the restart reads 1.33 V at the stage-1
-       NMOS drain, where a flying node falls below VIN before its NMOS gate
-       is bootstrapped. Not met, listed in the open items.
+       of the project's own. Sign-off run: 1.44 to 1.65 V at start-up and
+       1.32 to 1.45 V at the restart, always at a stage-1 NMOS drain. A
+       flying node falls by its plate swing one step before the opposite
+       plate bootstraps its NMOS gate, so the drain junction carries the
+       refill until then. Not met, listed in the open items.
    * - R6
      - A regulation record started with V1 at 2 VDD makes the first packets
        about 30 % larger and inflates the ripple.
@@ -86,10 +93,10 @@ are schematic figures.
      - moderate
      - Rout at slow_cold 33 kOhm or less and no-load open-loop voltage 6.6 V
        or more.
-     - Open-loop runs of the pump alone gave 6.34 V at tt with 10 uA before
-       the clock generator was in place. startup at tt settles in the time
-       given in the results table of the README. The slow_cold pump bench is
-       not built yet.
+     - An open-loop run of the pump alone gave 6.34 V at tt with 10 uA
+       before the clock generator was in place. startup settles in 7.77 us
+       at tt and 7.62 us at fast_hot with 10 uA. The slow_cold pump bench
+       is not built yet.
    * - R8
      - The CPU table left out fault reruns and drawn cells.
      - moderate
@@ -99,8 +106,9 @@ are schematic figures.
      - Minimum-size StrongARM devices give about 29 mV of offset sigma.
      - moderate
      - Preamplifier gain of 11 and a larger latch pair.
-     - offset bench, 30 samples at each corner: sigma 2.29 mV at tt. The
-       StrongARM alone gave 8.6 mV sigma in a block run.
+     - offset bench, 30 samples at each corner: sigma 2.29, 2.22 and
+       2.21 mV at tt, slow_cold and fast_hot. The StrongARM alone gave
+       8.6 mV sigma in a block run at tt.
    * - R10
      - Without speed-up capacitors the divider lags FB by many decisions.
      - moderate
@@ -120,46 +128,63 @@ are schematic figures.
      - minor
      - 0.69 um divider units, level dividers counted, booster delay 3.5 to
        3.9 ns.
-     - Covered by the vout, supply_current and gate_stress rows, printed in
-       the sign-off run.
+     - Covered by the vout, supply_current and gate_stress rows. Sign-off
+       run: output 5.492 to 5.599 V over every corner, load and sample,
+       no-load supply current 48.0 uA at tt.
 
 2. Simulation cost
 ==================
 
-CPU figures
------------
-
-The figures below are single-thread ngspice times on this machine, measured
-on the schematic at tt.
+The whole circuit holds about 450 MOSFETs, 270 of them in the clock
+generator. A 4 us regulation record at tt took 167 s of CPU in a run of its
+own (about 42 s a microsecond of record) and 324 s on average when eight
+runs shared the machine's eight cores in the sign-off run. The sign-off run
+of this release took 72 minutes on eight cores and 529 CPU minutes in all,
+far over the 30-minute aim and over two hours on a two-core machine. The
+table gives each bench's share, from the start and end of each run in that
+sign-off run.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Record
-     - CPU per run
-     - Runs in CI
+     - Runs
+     - CPU per run, mean
+     - CPU in all
    * - regulation
      - 4 us
-     - CPU_REG
-     - 6 nominal, 48 mismatch
+     - 54
+     - 324 s
+     - 292 min
    * - startup
      - 16 us
-     - CPU_START
      - 6
+     - about 1600 s
+     - STARTUP_TOTAL
    * - restart
      - 10 us
-     - CPU_RESTART
      - 3
+     - 844 s
+     - 42 min
    * - loadstep
      - 5 us
-     - CPU_LOAD
      - 3
+     - 396 s
+     - 20 min
    * - offset
      - 6.3 us, comparator alone
-     - 11 s
      - 90
+     - 12 s
+     - 19 min
    * - doubler
      - 1.2 us, one stage
-     - CPU_DOUBLER
      - 3
+     - 169 s
+     - 8 min
+
+The start-up at slow_cold ran past the default 30-minute limit of a run
+under full load, so the startup bench allows 90 minutes and the restart
+bench 60. Cutting the cost is open work: the clock generator's RC delay
+lines and its 268 devices set most of the Newton iterations at every
+decision.

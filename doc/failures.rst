@@ -126,3 +126,117 @@ Cause
 Fix
    Each tap is two inverting halves, and the complement of every tap leads it
    by one inverter. The steps now lie between 1.18 and 1.74 ns.
+
+4. Whole circuit
+================
+
+These were seen in the sign-off run of the first cut. Each stays open, with
+its row in the pending list where a row covers it.
+
+4.1 Switch junctions forward-biased at start-up and restart
+-----------------------------------------------------------
+
+Seen
+   startup reads 1.44 to 1.65 V and restart 1.32 to 1.45 V of forward bias,
+   always at a stage-1 NMOS drain, against the 0.4 V row of the project's
+   own.
+
+Cause
+   In the four-phase order a flying node's plate falls one step before the
+   opposite plate rises and bootstraps this node's NMOS gate. While V1 is
+   low the node falls below VIN, and its drain junction in the VIN p-well
+   carries the refill until the gate arrives. In regulation the same fall is
+   only 2 VDD - V1 below the low level, about 0.4 V.
+
+Fix
+   Not made yet. Candidates are driving the NMOS gates from the plate phases
+   of the opposite side instead of its flying node, and a slew limit on the
+   stage-1 plates while V1 is below its resting level.
+
+4.2 Reverse charge at slow_cold
+-------------------------------
+
+Seen
+   The doubler bench reads 9.4 % of the forward packet coming back through
+   the stage-2 PMOS pair at slow_cold, against 3.7 % at tt and the 5 % row
+   of the project's own.
+
+Cause
+   Not traced yet. The level-up stage and the booster are both slowest at
+   slow_cold, so the likely cause is a transfer PMOS that is still on when
+   its plate starts to fall.
+
+Fix
+   Not made yet.
+
+4.3 Partial toggle in one mismatch sample
+-----------------------------------------
+
+Seen
+   In the regulation run at slow_cold, 10 uA, sample 7, V1 fell from 3.02 V
+   to 2.29 V and CKB2 dipped from 3.0 V to 1.2 V at 1114 to 1120 ns while
+   neither gate phase of stage 2 changed. The output held regulation.
+
+Cause
+   Not traced yet. The event sits about 9 ns after a CLK edge, where the
+   clock generator samples PUMP, so a decision that resolves late and a
+   partial toggle of the phase flop are the first suspects. PUMP was not
+   saved in that record.
+
+Fix
+   Not made yet.
+
+4.4 Start-up overshoot without load
+-----------------------------------
+
+Seen
+   With no load at fast_hot the output was still at 5.671 V, above the 3 %
+   band, over the last 2 us of the 16 us start-up record.
+
+Cause
+   Not traced yet. The divider's speed-up capacitors pass 98 % of a step at
+   once but FB then sags by about 10 % for several hundred nanoseconds, and
+   the largest packets of fast_hot land in that lag. Without load only the
+   divider drains the 100 pF.
+
+Fix
+   Not made yet. The locked start-up row is taken at 10 uA, where the output
+   settled at 5.526 V.
+
+4.5 Gate stress of the stage-1 level-up latch at restart
+--------------------------------------------------------
+
+Seen
+   The restart bench reads up to 5.15 V across the gate and drain of a
+   stage-1 level-up latch device at fast_hot, under the 5.5 V limit but over
+   the 4.5 V budget. Start-up from 0 V stays under 4.8 V.
+
+Cause
+   Not traced yet. The latch nodes take the coupled gate-phase step on top
+   of V1 while V1 is still low after the restart.
+
+Fix
+   Not made yet.
+
+4.6 Regulation lost after a start-up without load at slow_cold
+--------------------------------------------------------------
+
+Seen
+   In the startup bench at slow_cold with no load (a run of its own with
+   ``signoff sim``), the output rose to 5.80 V at 6 us, fell faster than the
+   divider alone could drain it from 8 us, and then stayed at 5.25 V from
+   11 us to the end of the 16 us record with FB at 0.95 V, below VREF. No
+   locked row reads this case as a failure, because the start-up row is
+   taken at 10 uA (7.99 us at slow_cold) and the stress rows were met.
+
+Cause
+   Not traced yet. An output that falls while the pump keeps toggling points
+   at a transfer PMOS conducting in the wrong phase. A capacitor-coupled
+   level-up latch that is knocked into the wrong state stays there, because
+   each later edge only pushes it further the way it already is. A
+   disturbance such as the partial toggle of 4.3 could do that.
+
+Fix
+   Not made yet. A slow DC path that pulls each level-up latch toward the
+   state of its gate phase would let it recover. The case stays in the
+   pending list under a key of the project's own.
