@@ -69,7 +69,21 @@ The top cell `tobdoublerail` (`cells/tobdoublerail.spice`) has these ports.
 | VREF | input | 1.000 V | reference, driven through a source impedance |
 | VOUT | output | 5.5 V | regulated rail, 100 pF external, 0 to 10 uA |
 
-## 4. Use
+## 4. Blocks
+
+Each leaf block is one file in `cells/`, listed here with its ports.
+
+| Cell | Devices | Ports | Function |
+|---|---|---|---|
+| clkgen | nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1 | CLK EN PUMP STROBE CKA1 CKB1 GA1 GB1 PA PB GA GB VDD VSS | strobe at each CLK edge, enable synchroniser, phase flop toggled by PUMP, four-phase taps, stage-1 plate drivers |
+| booster | nfet_g5v0d10v5, pfet_g5v0d10v5 | PA PB GA GB CKA2 CKB2 GA2 GB2 VHI VDD VSS | four equal lifts from 0..VDD to 0..VHI with break-before-make outputs |
+| doubler | nfet_g5v0d10v5, pfet_g5v0d10v5, cap_mim_m3_1 | VIN VOUT VLO VNH CKA CKB GA GB VSS | cross-coupled NMOS restored to VNH, PMOS transfer gates from level-up latches between VLO and VOUT, switched wells |
+| divider | res_high_po, cap_mim_m3_1 | TOP FB VSS | 9 + 2 identical units with end dummies and speed-up capacitors |
+| comparator | nfet_01v8, pfet_01v8, res_high_po | INP INN STROBE PUMP VDD VSS | resistively loaded preamplifier, StrongARM latch, SR latch, PUMP = 1 while INP < INN |
+
+The booster takes VDD as well as its own rail, because each lift makes the complement of its input phase in the VDD domain for its cross-coupled shifter.
+
+## 5. Use
 
 Two commands do everything on a fresh machine. The first runs the main job, the whole rail at the typical corner with 10 uA, and prints VOUT (`vout_v`), ripple (`ripple_mv`) and supply current (`idd_ua`) with the other regulation figures. The second runs the tests of the measurement code and the cells, which `.ci/run` also calls.
 
@@ -82,7 +96,7 @@ make test
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Tcl and make. `signoff run signoff/tobdoublerail.toml` judges every row of the specification at every corner. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list.
 
-## 5. Files
+## 6. Files
 
 | Path | Contents |
 |---|---|
