@@ -160,8 +160,8 @@ sign-off run.
    * - startup
      - 16 us
      - 6
-     - about 1600 s
-     - STARTUP_TOTAL
+     - about 1600 s, more than 1800 s at slow_cold
+     - over 160 min
    * - restart
      - 10 us
      - 3
