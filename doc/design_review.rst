@@ -135,14 +135,17 @@ are schematic figures.
 2. Simulation cost
 ==================
 
-The whole circuit holds about 450 MOSFETs, 270 of them in the clock
+The whole circuit holds about 450 MOSFETs, 268 of them in the clock
 generator. A 4 us regulation record at tt took 167 s of CPU in a run of its
-own (about 42 s a microsecond of record) and 324 s on average when eight
-runs shared the machine's eight cores in the sign-off run. The sign-off run
-of this release took 72 minutes on eight cores and 529 CPU minutes in all,
-far over the 30-minute aim and over two hours on a two-core machine. The
-table gives each bench's share, from the start and end of each run in that
-sign-off run.
+own during design (about 42 s a microsecond of record). In the CI run of
+this release on a clean clone (eight cores, eight runs at a time, one
+ngspice thread each), the same record took 296 s, 74 s a microsecond, and
+the 16 us start-up record at tt with 10 uA took 954 s, 60 s a microsecond.
+That CI run took 49 minutes from start to end, 359 CPU minutes of
+simulation in all: over the 30-minute aim on eight cores, and about three
+hours on a two-core machine. The table gives each bench's share in that
+run, from the start and end of each simulation; with one thread a run and
+no more runs than cores, each run's wall time stands for its CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -150,41 +153,41 @@ sign-off run.
    * - Bench
      - Record
      - Runs
-     - CPU per run, mean
+     - CPU per run, mean (longest)
      - CPU in all
    * - regulation
      - 4 us
      - 54
-     - 324 s
-     - 292 min
+     - 227 s (319 s)
+     - 205 min
    * - startup
      - 16 us
      - 6
-     - about 1600 s, more than 1800 s at slow_cold
-     - over 160 min
+     - 971 s (1384 s, slow_cold without load)
+     - 97 min
    * - restart
      - 10 us
      - 3
-     - 844 s
-     - 42 min
+     - 585 s (702 s, slow_cold)
+     - 29 min
    * - loadstep
      - 5 us
      - 3
-     - 396 s
-     - 20 min
+     - 225 s (255 s)
+     - 11 min
    * - offset
      - 6.3 us, comparator alone
      - 90
-     - 12 s
-     - 19 min
+     - 7 s (11 s)
+     - 11 min
    * - doubler
      - 1.2 us, one stage
      - 3
-     - 169 s
-     - 8 min
+     - 104 s (110 s)
+     - 5 min
 
-The start-up at slow_cold ran past the default 30-minute limit of a run
-under full load, so the startup bench allows 90 minutes and the restart
-bench 60. Cutting the cost is open work: the clock generator's RC delay
+In an earlier sign-off run during design, the start-up at slow_cold ran
+past the default 30-minute limit of a run under full load, so the startup
+bench allows 90 minutes and the restart bench 60. Cutting the cost is open work: the clock generator's RC delay
 lines and its 268 devices set most of the Newton iterations at every
 decision.

@@ -228,6 +228,8 @@ Seen
    11 us to the end of the 16 us record with FB at 0.95 V, below VREF. No
    locked row reads this case as a failure, because the start-up row is
    taken at 10 uA (7.99 us at slow_cold) and the stress rows were met.
+   The sign-off run of CI on a clean clone repeated it: final output
+   5.248 V, settling into the 2 % band of that value at 9.09 us.
 
 Cause
    Not traced yet. An output that falls while the pump keeps toggling points

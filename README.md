@@ -28,7 +28,7 @@ The circuit is hand-written SPICE on the SKY130 PDK under `$PDK_ROOT`, one block
 
 ## 2. Results
 
-The table lists the figures of the first cut against the specification. Every figure is from the schematic, at the corner named, from the sign-off run of this release (`signoff run signoff/tobdoublerail.toml`). Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, resistors high, MIM low) and fast_hot (ff, 1.9 V, 85 C, resistors low, MIM high).
+The table lists the figures of the first cut against the specification. Every figure is from the schematic, at the corner named, from the sign-off run of this release (`signoff run signoff/tobdoublerail.toml`, run by `.ci/run` on a clean clone on 2026-12-20, verdict SIGNOFF OPEN). Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, resistors high, MIM low) and fast_hot (ff, 1.9 V, 85 C, resistors low, MIM high).
 
 | Figure | Specification | tt | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ The table lists the figures of the first cut against the specification. Every fi
 | Reverse charge per toggle, stage 2 (%) | 5 or less (own row) | 3.7 | 9.4 | 1.6 | doubler | missed at slow_cold |
 | Model against transistors, mean and ripple | 1 % and 25 % | | | | model | not built |
 
-Rows not met stand in `signoff/pending` with their reasons, and CI prints that list. The slow_cold start-up figures come from runs of the same decks with `signoff sim` made alongside the sign-off run, whose own slow_cold start-up runs ran past the 30-minute limit of a run at that time. The sign-off configuration now allows them 90 minutes.
+Rows not met stand in `signoff/pending` with their reasons, and CI prints that list. The start-up bench is allowed 90 minutes a run and the restart bench 60, because the slow_cold start-up ran past the default 30-minute limit in an earlier sign-off run with every core busy; in this run it took 23 minutes.
 
 One failure is outside every row and must be read with the table: after a start-up without load at slow_cold, the output overshot to 5.80 V and then fell to 5.25 V and stayed there with FB below VREF (startup bench, slow_cold, no load). The pump had lost the phase of a level-up stage. `doc/failures.rst` describes it, and the pending list carries it.
 
