@@ -9,7 +9,8 @@ The plan was reviewed before any circuit existed, by reading and hand
 calculation against the specification, and corrected. The table below keeps
 each finding with its fix and the test or run that covers it. Status gives
 what has been run on the schematic so far, with the bench and corner. Figures
-are schematic figures.
+are schematic figures. "Sign-off run" means the sign-off run of CI on a clean
+clone of this release (SIGNOFF OPEN).
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +75,7 @@ are schematic figures.
      - Transfer PMOS wells switched to the higher of flying node and output;
        NMOS in isolated p-wells on VIN.
      - startup and restart print junction_fwd_max_v, held at 0.4 V by rows
-       of the project's own. Sign-off run: 1.44 to 1.65 V at start-up and
+       of the project's own. Sign-off run: 1.40 to 1.65 V at start-up and
        1.32 to 1.45 V at the restart, always at a stage-1 NMOS drain. A
        flying node falls by its plate swing one step before the opposite
        plate bootstraps its NMOS gate, so the drain junction carries the

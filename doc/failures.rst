@@ -139,7 +139,8 @@ its row in the pending list where a row covers it.
 Seen
    startup reads 1.44 to 1.65 V and restart 1.32 to 1.45 V of forward bias,
    always at a stage-1 NMOS drain, against the 0.4 V row of the project's
-   own.
+   own. The sign-off run of CI on a clean clone, the first to finish every
+   slow_cold start-up, read 1.40 to 1.65 V at start-up (schematic).
 
 Cause
    In the four-phase order a flying node's plate falls one step before the
