@@ -5,7 +5,7 @@ CONFIG  := signoff/tobdoublerail.toml
 CORNER  ?= tt
 ILOAD   ?= 10u
 
-.PHONY: regulation bench test generated signoff clean
+.PHONY: regulation bench test generated layout signoff clean
 
 #---- main job
 # The whole rail at the typical corner: VOUT, ripple and supply current.
@@ -24,6 +24,17 @@ test:
 generated:
 	tclsh meas/stress_include.tcl
 	tclsh tests/cases/generate.tcl
+
+#---- layout
+# Each script in layout/ draws one cell and writes build/layout/CELL.gds.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 
 #---- sign-off
 signoff:
