@@ -3,14 +3,14 @@
 #------------------------------------------------------------------------------
 CONFIG  := signoff/tobdoublerail.toml
 CORNER  ?= tt
-ILOAD   ?= 10u
 
 .PHONY: regulation bench test generated layout signoff clean
 
 #---- main job
-# The whole rail at the typical corner: VOUT, ripple and supply current.
+# The whole rail at one corner, nominal devices, with and without load:
+# VOUT, ripple and supply current, each judged by its own row.
 regulation:
-	signoff sim $(CONFIG) regulation --corner $(CORNER) --at iload=$(ILOAD)
+	signoff sim $(CONFIG) regulation --corner $(CORNER) --samples 0
 
 # Any bench at one corner, for example make bench BENCH=startup CORNER=slow_cold
 bench:

@@ -9,31 +9,18 @@ tobdoublerail load step near regulation
 .include ../cells/comparator.spice
 .include ../cells/tobdoublerail.spice
 
-*---- supply
-vdd    vdd   0     {vdd}
+*---- stimulus, EN high and no steady load
+.param iload = 0
+.param vdd_start = {vdd} en_start = {vdd} en_time = 1u
+.include rail.inc
 
-*---- clock, 20 MHz through 100 Ohm
-vclk   clks  0     pulse(0 {vdd} 5n 0.5n 0.5n 24.5n 50n)
-rclk   clks  clk   100
-
-*---- enable, held high
-ven    ens   0     {vdd}
-ren    ens   en    1k
-
-*---- reference, 1.000 V through 10 kOhm
-vref   refs  0     1.0
-rref   refs  vref  10k
-cref   vref  0     1p
-
-*---- device under test
-xdut   vdd 0 clk en vref vout  tobdoublerail
-
-*---- load, stepped with 10 ns edges
-cload  vout  0     100p
-iload  vout  0     pulse(0 10u 1.5u 10n 10n 2u 10)
+*---- load step, 10 ns edges
+istep  vout  0     pulse(0 10u 1.5u 10n 10n 2u 10)
 
 *---- start in regulation, phase A lifted
-.include regulation_start.inc
+.param vout0 = 5.5
+.param v1_0 = {(2*16*vdd + 2*4*vout0)/(16 + 4*4)}
+.include rest_state.inc
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
-tobdoublerail regulation from a record started near regulation
+tobdoublerail regulation reached from 5.3 V
 *------------------------------------------------------------------------------
-* regulation.sp  whole rail held at 5.5 V for 4 us
+* regulation.sp  whole rail pumped up from 5.3 V and held
 *------------------------------------------------------------------------------
 .include ../cells/clkgen.spice
 .include ../cells/booster.spice
@@ -11,28 +11,22 @@ tobdoublerail regulation from a record started near regulation
 
 .param iload = 10u
 
-*---- supply
-vdd    vdd   0     {vdd}
+*---- record length
+* Without load a toggle comes only every 1 to 1.5 us, so that record runs
+* 5 us to hold several rest intervals after the first microsecond.
+.csparam tstop = {iload > 0 ? 3u : 5u}
 
-*---- clock, 20 MHz through 100 Ohm
-vclk   clks  0     pulse(0 {vdd} 5n 0.5n 0.5n 24.5n 50n)
-rclk   clks  clk   100
+*---- stimulus, EN high throughout
+.param vdd_start = {vdd} en_start = {vdd} en_time = 1u
+.include rail.inc
 
-*---- enable, held high
-ven    ens   0     {vdd}
-ren    ens   en    1k
-
-*---- reference, 1.000 V through 10 kOhm
-vref   refs  0     1.0
-rref   refs  vref  10k
-cref   vref  0     1p
-
-*---- device under test
-xdut   vdd 0 clk en vref vout  tobdoublerail
-
-*---- load
-cload  vout  0     100p
-iload  vout  0     {iload}
+*---- start 200 mV low, phase A lifted
+* The loop must pump the output up to regulation by itself, so a record
+* with a dead pump or a wrong steady state cannot pass. V1 rests at
+* V1* = (2 C1 VDD + 2 C2 VOUT)/(C1 + 4 C2) between toggles.
+.param vout0 = 5.3
+.param v1_0 = {(2*16*vdd + 2*4*vout0)/(16 + 4*4)}
+.include rest_state.inc
 
 *---- threshold references
 * Diode-connected 5 V devices at 100 nA per square, outside the IP, give
@@ -41,9 +35,6 @@ ivtn   0     vtn   4u
 xvtn   vtn   vtn   0     0     sky130_fd_pr__nfet_g5v0d10v5  w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 ivtp   vtp   0     4u
 xvtp   vtp   vtp   0     0     sky130_fd_pr__pfet_g5v0d10v5  w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-
-*---- start in regulation, phase A lifted
-.include regulation_start.inc
 
 .control
 set num_threads=1
@@ -54,7 +45,7 @@ save v(vout) v(xdut.v1) i(vdd) v(vtn) v(vtp) v(xdut.pa)
 +    v(xdut.xstage1.gna) v(xdut.xstage1.gnb)
 +    v(xdut.xstage2.fa) v(xdut.xstage2.fb) v(xdut.xstage2.pga) v(xdut.xstage2.pgb)
 +    v(xdut.xstage2.gna) v(xdut.xstage2.gnb)
-tran 1n 4u
+tran 1n $&tstop
 
 set wr_singlescale
 set wr_vecnames

@@ -1,6 +1,6 @@
-tobdoublerail restart of enable with the output at 3 V
+tobdoublerail restart of enable from a held pump state
 *------------------------------------------------------------------------------
-* restart.sp  enable at 0.5 us from a rail decayed to 3 V, stress maxima
+* restart.sp  enable at 0.5 us after a pause, stress maxima
 *------------------------------------------------------------------------------
 .include ../cells/clkgen.spice
 .include ../cells/booster.spice
@@ -10,43 +10,20 @@ tobdoublerail restart of enable with the output at 3 V
 .include ../cells/tobdoublerail.spice
 
 .param iload = 10u
+.param vrestart = 3.0
 
-*---- supply
-vdd    vdd   0     {vdd}
+*---- stimulus, EN rising at 0.5 us
+.param vdd_start = {vdd} en_start = 0 en_time = 0.5u
+.include rail.inc
 
-*---- clock, 20 MHz through 100 Ohm
-vclk   clks  0     pulse(0 {vdd} 5n 0.5n 0.5n 24.5n 50n)
-rclk   clks  clk   100
-
-*---- enable, rising at 0.5 us
-ven    ens   0     pulse(0 {vdd} 0.5u 1n 1n 1 2)
-ren    ens   en    1k
-
-*---- reference, 1.000 V through 10 kOhm
-vref   refs  0     1.0
-rref   refs  vref  10k
-cref   vref  0     1p
-
-*---- device under test
-xdut   vdd 0 clk en vref vout  tobdoublerail
-
-*---- load
-cload  vout  0     100p
-iload  vout  0     {iload}
-
-*---- rail decayed to 3 V with phase A held
-* V1 and the flying nodes keep the charge they held when EN fell, so the
-* lifted nodes sit on their outputs and the resting nodes on their inputs.
-.param vout0 = 3.0
-.param v1held = 2.6
-.ic v(vout)={vout0} v(xdut.v1)={v1held}
-+   v(xdut.xstage1.fa)={v1held} v(xdut.xstage1.fb)={vdd}
-+   v(xdut.xstage2.fa)={vout0}  v(xdut.xstage2.fb)={v1held}
-+   v(xdut.xstage1.lua)={v1held} v(xdut.xstage1.luab)=0
-+   v(xdut.xstage1.lub)=0        v(xdut.xstage1.lubb)={v1held}
-+   v(xdut.xstage2.lua)={vout0}  v(xdut.xstage2.luab)={v1held}
-+   v(xdut.xstage2.lub)={v1held} v(xdut.xstage2.lubb)={vout0}
-+   v(xdut.xcomp.q)=0            v(xdut.xcomp.qb)={vdd}
+*---- pump held with phase A lifted
+* V1 and the flying nodes keep the charge they held when EN fell. After a
+* long pause the rail has decayed to 3 V and V1 to 2.6 V; after a short one
+* the rail is still at 5.4 V and V1 has drifted up to 3.5 V through the NMOS
+* gate dividers.
+.param vout0 = {vrestart}
+.param v1_0 = {vrestart > 4 ? 3.5 : 2.6}
+.include rest_state.inc
 
 .control
 set num_threads=1

@@ -11,28 +11,9 @@ tobdoublerail start-up from 0 V
 
 .param iload = 10u
 
-*---- supply, ramped from 0 V in 100 ns
-vdd    vdd   0     pwl(0 0 100n {vdd})
-
-*---- clock, 20 MHz through 100 Ohm
-vclk   clks  0     pulse(0 {vdd} 5n 0.5n 0.5n 24.5n 50n)
-rclk   clks  clk   100
-
-*---- enable, rising at 0.5 us
-ven    ens   0     pulse(0 {vdd} 0.5u 1n 1n 1 2)
-ren    ens   en    1k
-
-*---- reference, 1.000 V through 10 kOhm
-vref   refs  0     1.0
-rref   refs  vref  10k
-cref   vref  0     1p
-
-*---- device under test
-xdut   vdd 0 clk en vref vout  tobdoublerail
-
-*---- load
-cload  vout  0     100p
-iload  vout  0     {iload}
+*---- stimulus, supply ramped from 0 V and EN rising at 0.5 us
+.param vdd_start = 0 en_start = 0 en_time = 0.5u
+.include rail.inc
 
 *---- start from 0 V
 * Every node starts at 0 V with the supply, so no junction sees a forward

@@ -13,12 +13,28 @@ proc column {name} {
 }
 
 #---- window
-# The first microsecond is left out, so the larger packets that follow the
-# resting start never reach the figures.
+# The record starts 200 mV low. The first microsecond, in which the loop
+# pumps up to regulation, is left out of every figure.
 set from 1e-6
-set to   4e-6
-if {[lindex $times end] < $to} {
-    error "post_regulation: the record stops at [lindex $times end] s, short of $to s"
+set to   [lindex $times end]
+if {$to < 3e-6} {
+    error "post_regulation: the record stops at $to s, short of 3 us"
+}
+
+#---- toggles
+# A toggle is any edge of the stage-1 plate phase PA. Even without load the
+# window must hold at least three toggles, or the output figures would stand
+# on a pump that never ran.
+set toggles {}
+foreach time [meas::crossings $times [column v(xdut.pa)] [expr {$vdd / 2}]] {
+    if {$time > $from && $time < $to - 25e-9} {
+        lappend toggles $time
+    }
+}
+puts "toggles = [llength $toggles]"
+if {[llength $toggles] < 3} {
+    error "post_regulation: [llength $toggles] toggles between $from s and $to s,\
+           fewer than the 3 that the window needs"
 }
 
 #---- output
@@ -28,7 +44,11 @@ set ripple_mv [expr {1e3 * [meas::ripple $times $vout $from $to]}]
 set v1_v      [meas::mean $times [column v(xdut.v1)] $from $to]
 
 #---- supply
-set idd_ua [expr {-1e6 * [meas::mean $times [column i(vdd)] $from $to]}]
+# Averaged from the first to the last toggle of the window, over whole toggle
+# intervals, so a packet is never half counted.
+set first [lindex $toggles 0]
+set last  [lindex $toggles end]
+set idd_ua [expr {-1e6 * [meas::mean $times [column i(vdd)] $first $last]}]
 set efficiency_pct [expr {100.0 * $vout_v * $iload / ($vdd * $idd_ua * 1e-6)}]
 
 puts "vout_v = $vout_v"
@@ -38,24 +58,11 @@ puts "efficiency_pct = $efficiency_pct"
 puts "v1_v = $v1_v"
 
 #---- packets
-# A toggle is any edge of the stage-1 plate phase PA. The step is taken
-# 20 ns after the edge, once the stage-2 transfer has settled.
-set toggles {}
-foreach time [meas::crossings $times [column v(xdut.pa)] [expr {$vdd / 2}]] {
-    if {$time > $from && $time < $to - 25e-9} {
-        lappend toggles $time
-    }
-}
-puts "toggles = [llength $toggles]"
-if {[llength $toggles] > 0} {
-    set steps [meas::steps_at $times $vout $toggles 20e-9]
-    set packet_mv     [expr {1e3 * [tcl::mathop::+ {*}$steps] / [llength $steps]}]
-    set packet_max_mv [expr {1e3 * [tcl::mathfunc::max {*}$steps]}]
-    puts "packet_mv = $packet_mv"
-    puts "packet_max_mv = $packet_max_mv"
-} else {
-    puts "note: no toggle between $from s and $to s, so no packet figure"
-}
+# The step is taken 20 ns after each toggle, once the stage-2 transfer has
+# settled.
+set steps [meas::steps_at $times $vout $toggles 20e-9]
+puts "packet_mv = [expr {1e3 * [tcl::mathop::+ {*}$steps] / [llength $steps]}]"
+puts "packet_max_mv = [expr {1e3 * [tcl::mathfunc::max {*}$steps]}]"
 
 #---- switch drive
 # Least |Vgs| of each transfer switch while its phase holds it on, 3 ns of

@@ -10,17 +10,14 @@ set times  [meas::times $record]
 set vdd    $env(SIGNOFF_VDD)
 set vout   [meas::column $record v(vout)]
 
-#---- settling
-# The final value is the mean of the last 2 us, and the band is 2 % of it.
+#---- output levels
 set enable [lindex [meas::crossings $times [meas::column $record v(en)] [expr {$vdd / 2}] rise] 0]
 if {$enable eq ""} {
     error "post_startup: EN never rises in the record"
 }
-set end   [lindex $times end]
-set final [meas::mean $times $vout [expr {$end - 2e-6}] $end]
-set settle_us [expr {1e6 * [meas::settling_time $times $vout $enable $final 0.02]}]
-puts "vout_final_v = $final"
-puts "settle_us = $settle_us"
+set end [lindex $times end]
+puts "vout_peak_v = [tcl::mathfunc::max {*}[lindex [meas::window $times $vout $enable $end] 1]]"
+puts "vout_final_v = [meas::mean $times $vout [expr {$end - 2e-6}] $end]"
 
 #---- comparator inputs
 set cmp_in_max_v [tcl::mathfunc::max \
@@ -42,3 +39,9 @@ puts "note: largest drain stress at [dict get $worst name]"
 set worst [meas::worst_extreme $extremes [dict get $probes junction] 1]
 puts "junction_fwd_max_v = [dict get $worst value]"
 puts "note: largest junction forward bias at [dict get $worst name]"
+
+#---- settling
+# Taken last, because a record that ends outside the 3 % band of 5.5 V stops
+# the script here, after every other figure has been printed.
+set settling [meas::startup_settling $times $vout $enable 2e-6 5.335 5.665]
+puts "settle_us = [expr {1e6 * [dict get $settling time]}]"

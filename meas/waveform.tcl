@@ -61,6 +61,21 @@ proc meas::settling_time {times values start final {tolerance 0.02}} {
     return [expr {$t0 + ($t1 - $t0) * ($edge - $v0) / ($v1 - $v0) - $start}]
 }
 
+# Settling of a start-up record. The final value is the mean of the last
+# window, and it must lie between low and high: a start-up that balances
+# below regulation also settles, around its own final value.
+proc meas::startup_settling {times values start window low high {tolerance 0.02}} {
+    set end   [lindex $times end]
+    set final [meas::mean $times $values [expr {$end - $window}] $end]
+    if {$final < $low || $final > $high} {
+        error [format "startup_settling: the record ends at a mean of %.4f V,\
+               outside %g to %g V, so the output never reached regulation" \
+               $final $low $high]
+    }
+    set settle [meas::settling_time $times $values $start $final $tolerance]
+    return [dict create final $final time $settle]
+}
+
 #---- crossings
 
 # Times at which values cross threshold, interpolated. Direction is rise,

@@ -76,6 +76,31 @@ test waveform-2.6 {settling time of an ngspice RC step} -body {
     meas::settling_time [meas::times $record] [meas::column $record v(out)] 10e-9 1.8
 } -match within -result {391.70e-9 1e-9}
 
+#---- start-up settling
+
+set record [meas::read_record [case settle.dat]]
+set times  [meas::times $record]
+set vout   [meas::column $record v(vout)]
+
+test waveform-3.1 {a start-up into the regulation band settles as before} -body {
+    dict get [meas::startup_settling $times $vout 0.5e-6 2e-6 5.335 5.665] time
+} -match within -result {4.2178e-6 5e-9}
+
+test waveform-3.2 {the final value is the mean of the last window} -body {
+    dict get [meas::startup_settling $times $vout 0.5e-6 2e-6 5.335 5.665] final
+} -match within -result {5.499 0.002}
+
+test waveform-3.3 {a start-up that balances at 4.5 V fails} -body {
+    set record [meas::read_record [case stalled.dat]]
+    meas::startup_settling [meas::times $record] [meas::column $record v(vout)] \
+        0.5e-6 2e-6 5.335 5.665
+} -returnCodes error -match glob \
+  -result {startup_settling: the record ends at a mean of 4.49*, outside 5.335 to 5.665 V, so the output never reached regulation}
+
+test waveform-3.4 {a final value over the band fails too} -body {
+    meas::startup_settling $times $vout 0.5e-6 2e-6 5.0 5.4
+} -returnCodes error -match glob -result {startup_settling: * outside 5 to 5.4 V, *}
+
 #---- crossings
 
 set record [meas::read_record [case comparator_positive.dat]]

@@ -341,3 +341,19 @@ foreach t [timeline [lmap {t v} $points {set t}] 1e-9 4e-9] {
     lappend rows [list $t [pwl $points $t]]
 }
 write_record steps.dat {time v(vout)} $rows
+
+#---- stalled start-up
+
+# The settling record's start-up balancing at 4.5 V, where a weak pump meets
+# its load. Written last, so the records above keep their random steps.
+set rows {}
+foreach t [timeline {0 0.5e-6 10e-6} 2e-9 8e-9] {
+    if {$t <= 0.5e-6} {
+        set value 0.0
+    } else {
+        set x [expr {$t - 0.5e-6}]
+        set value [expr {4.5 * (1 - exp(-$x / 1e-6)) + 0.04 * sin(2 * acos(-1) * $x / $period)}]
+    }
+    lappend rows [list $t $value]
+}
+write_record stalled.dat {time v(vout)} $rows
