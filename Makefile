@@ -4,7 +4,7 @@
 CONFIG  := signoff/tobdoublerail.toml
 CORNER  ?= tt
 
-.PHONY: regulation bench test generated layout signoff clean
+.PHONY: regulation bench crossings test generated layout signoff clean
 
 #---- main job
 # The whole rail at one corner, nominal devices, with and without load:
@@ -15,6 +15,10 @@ regulation:
 # Any bench at one corner, for example make bench BENCH=startup CORNER=slow_cold
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Each block bench once at the crossings of the ranges, outside CI
+crossings:
+	signoff run signoff/crossings/crossings.toml
 
 #---- tests
 test:

@@ -29,7 +29,7 @@ tobdoublerail restart of enable from a held pump state
 set num_threads=1
 save v(vout) v(en) v(xdut.fb) v(vref)
 .include stress_save.inc
-tran 1n 10u
+tran 1n 8u
 
 set wr_singlescale
 set wr_vecnames

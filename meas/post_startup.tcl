@@ -18,6 +18,7 @@ if {$enable eq ""} {
 set end [lindex $times end]
 puts "vout_peak_v = [tcl::mathfunc::max {*}[lindex [meas::window $times $vout $enable $end] 1]]"
 puts "vout_final_v = [meas::mean $times $vout [expr {$end - 2e-6}] $end]"
+puts "final_ripple_mv = [expr {1e3 * [meas::ripple $times $vout [expr {$end - 2e-6}] $end]}]"
 
 #---- comparator inputs
 set cmp_in_max_v [tcl::mathfunc::max \
