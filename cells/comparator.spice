@@ -78,7 +78,4 @@ xmb4   qb        q         VSS       VSS  sky130_fd_pr__nfet_01v8    w=0.42   l=
 xmop   PUMP      qb        VDD       VDD  sky130_fd_pr__pfet_01v8    w=2      l=0.15   ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmon   PUMP      qb        VSS       VSS  sky130_fd_pr__nfet_01v8    w=1      l=0.15   ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-*---- wire load
-cwpump PUMP      VSS       20f
-
 .ends comparator
