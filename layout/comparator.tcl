@@ -7,10 +7,10 @@ units internal
 snap internal
 
 #---- pitches and clearances (um)
-set column_pitch  1.8
+set column_pitch  2.3
 set quad_pitch    2.0
 set res_pitch     1.5
-set track_pitch   0.75
+set track_pitch   0.7
 set track_width   0.34
 set stub_width    0.28
 set trunk_width   0.4
@@ -201,25 +201,25 @@ proc draw_trunks {} {
 
 #---- floor plan
 # Rows from the bottom: load resistors, input quad, NMOS logic, PMOS logic.
-# The StrongARM halves mirror about x = 0.
+# The StrongARM and the SR latch halves mirror about x = 0. Both logic rows
+# bring their drains into one channel between them, so only nets that reach
+# a gate of each row need a trunk.
 
 array set trunk {
-    VDD        -7.2
-    VSS        -6.3
-    set        -2.7
-    reset       2.7
-    setb       -4.5
-    resetb      4.5
-    mid_set    -1.8
-    mid_reset   1.8
-    INP        -1.8
-    INN         1.8
-    amp_n      -0.9
-    amp_p       0.9
+    VDD       -10.35
+    VSS        -7.2
+    qb        -12.1
+    q          12.1
+    set        -8.6
+    reset       8.6
+    setb       -5.75
+    resetb      5.75
+    STROBE      0.0
+    amp_n      -1.0
+    amp_p       1.0
     tail        0.0
-    q           9.45
-    qb         11.7
-    PUMP       15.0
+    INP        -3.0
+    INN         3.0
 }
 
 #---- load resistor array
@@ -254,11 +254,11 @@ set y [channel resistor_bottom $y {
     {tail_1}
 }]
 
-set res_length     33
-set res_half       18.58
+set res_length      33
+set res_half        18.58
 set res_ring_bottom [expr {$y + $clearance + $tap_width / 2}]
-set res_center     [expr {$res_ring_bottom + $tap_width / 2 + $ring_gap + $res_half}]
-set res_ring_top   [expr {$res_center + $res_half + $ring_gap + $tap_width / 2}]
+set res_center      [expr {$res_ring_bottom + $tap_width / 2 + $ring_gap + $res_half}]
+set res_ring_top    [expr {$res_center + $res_half + $ring_gap + $tap_width / 2}]
 set y [expr {$res_ring_top + $tap_width / 2 + $clearance}]
 
 set y [channel resistor_top $y {
@@ -268,9 +268,9 @@ set y [channel resistor_top $y {
 }]
 
 #---- input quad
-# Cross-coupled quad, dummies at the row ends:
-#   top row     D  P1 N1 D
-#   bottom row  D  N2 P2 D
+# Cross-coupled quad with a dummy at each row end:
+#   top row     dummy  xmip1  xmin1  dummy
+#   bottom row  dummy  xmin2  xmip2  dummy
 set quad {
     top     xmdm1  -1.5  {}
     top     xmip1  -0.5  {INP amp_n tail}
@@ -286,51 +286,54 @@ set quad_half 3.44
 set y [expr {$y + $clearance}]
 set y [channel quad_bottom $y {{INP} {INN}}]
 set quad_ring_bottom [expr {$y + $clearance + $tap_width / 2}]
-set quad_low   [expr {$quad_ring_bottom + $tap_width / 2 + $ring_gap + $quad_half}]
+set quad_low         [expr {$quad_ring_bottom + $tap_width / 2 + $ring_gap + $quad_half}]
 set y [expr {$quad_low + $quad_half + $clearance}]
 set y [channel quad_lower $y {{amp_n} {amp_p} {tail}}]
 set y [channel quad_upper $y {{amp_n amp_p} {tail}}]
-set quad_high  [expr {$y + $clearance + $quad_half}]
-set quad_ring_top [expr {$quad_high + $quad_half + $ring_gap + $tap_width / 2}]
+set quad_high        [expr {$y + $clearance + $quad_half}]
+set quad_ring_top    [expr {$quad_high + $quad_half + $ring_gap + $tap_width / 2}]
 set y [expr {$quad_ring_top + $tap_width / 2 + $clearance}]
 set y [channel quad_top $y {{INP} {INN} {VSS}}]
 
 #---- NMOS logic row
 # name    w     l     column  left       gate     right
 set nmos {
-    xmsin   0.84  0.15  -3      VSS        setb     set
+    xmon    1     0.15  -6      PUMP       qb       VSS
+    xmb4    0.42  0.15  -5      VSS        q        qb
+    xmb3    0.42  0.15  -4      qb         set      VSS
+    xmsin   0.84  0.15  -3      set        setb     VSS
     xmsn    1     0.3   -2      setb       resetb   mid_set
     xmsi    2     0.5   -1      mid_set    amp_n    sa_tail
     xmst    2     0.15   0      sa_tail    STROBE   VSS
     xmri    2     0.5    1      sa_tail    amp_p    mid_reset
     xmrn    1     0.3    2      mid_reset  setb     resetb
-    xmrin   0.84  0.15   3      reset      resetb   VSS
+    xmrin   0.84  0.15   3      VSS        resetb   reset
     xmq3    0.42  0.15   4      VSS        reset    q
     xmq4    0.42  0.15   5      q          qb       VSS
-    xmb3    0.42  0.15   6      VSS        set      qb
-    xmb4    0.42  0.15   7      qb         q        VSS
-    xmon    1     0.15   8      VSS        qb       PUMP
 }
 set nmos_half 1.44
 
 set y [expr {$y + $clearance}]
-set y [channel nmos_drain $y {
-    {set reset} {VSS} {setb resetb} {sa_tail q qb PUMP} {mid_set mid_reset}
+set y [channel nmos_gates $y {
+    {setb} {STROBE VSS} {resetb} {set amp_n amp_p reset} {q} {qb}
 }]
 set ptap_y  [expr {$y + $clearance + $tap_width / 2}]
 set nmos_y  [expr {$ptap_y + $tap_width / 2 + $clearance + $nmos_half}]
 set y [expr {$nmos_y + $nmos_half + $clearance}]
 
-#---- shared gate channel
-set y [channel gates $y {
-    {set} {setb qb} {STROBE} {resetb q} {reset} {amp_n amp_p}
+#---- shared drain channel
+set y [channel drains $y {
+    {VSS} {sa_tail} {qb_mid mid_set mid_reset q_mid} {qb setb resetb q} {PUMP set reset} {VDD}
 }]
 
 #---- PMOS logic row
-# Columns sit half a pitch from the NMOS ones, so gate stubs from both rows
+# Columns sit half a pitch from the NMOS ones, so drain stubs from both rows
 # share one channel without meeting.
 # name    w     l     column  left       gate     right
 set pmos {
+    xmop    2     0.15  -6.5    PUMP       qb       VDD
+    xmb2    0.84  0.15  -5.5    qb         q        qb_mid
+    xmb1    0.84  0.15  -4.5    qb_mid     set      VDD
     xmsip   0.42  0.15  -3.5    set        setb     VDD
     xmsr1   0.42  0.15  -2.5    setb       STROBE   VDD
     xmsp    1     0.3   -1.5    setb       resetb   VDD
@@ -341,20 +344,15 @@ set pmos {
     xmrip   0.42  0.15   3.5    VDD        resetb   reset
     xmq1    0.84  0.15   4.5    VDD        reset    q_mid
     xmq2    0.84  0.15   5.5    q_mid      qb       q
-    xmb1    0.84  0.15   6.5    VDD        set      qb_mid
-    xmb2    0.84  0.15   7.5    qb_mid     q        qb
-    xmop    2     0.15   8.5    VDD        qb       PUMP
 }
 set pmos_half 1.485
 
 set pmos_y  [expr {$y + $clearance + $pmos_half}]
 set ntap_y  [expr {$pmos_y + $pmos_half + $clearance + $tap_width / 2}]
 set y [expr {$ntap_y + $tap_width / 2 + $clearance}]
-set y [channel pmos_drain $y {
-    {set reset PUMP} {VDD} {setb resetb} {q_mid qb_mid} {mid_set mid_reset} {q qb}
+set y [channel pmos_gates $y {
+    {setb} {set STROBE} {resetb} {VDD reset} {q} {qb}
 }]
-
-#---- drawing
 
 #---- resistors
 # Ends on VSS run straight to the ring on first metal.
@@ -407,29 +405,30 @@ stub quad_top VSS 0 $quad_ring_top
 foreach {name w l column left gate_net right} $nmos {
     place $name sky130_fd_pr__nfet_01v8 [expr {$column * $column_pitch}] $nmos_y \
         w $w l $l nf 1 guard 0
-    gate  $name $gate_net gates
-    strip $name -1 $left  nmos_drain
-    strip $name  1 $right nmos_drain
+    gate  $name $gate_net nmos_gates
+    strip $name -1 $left  drains
+    strip $name  1 $right drains
 }
 
 foreach {name w l column left gate_net right} $pmos {
     place $name sky130_fd_pr__pfet_01v8 [expr {$column * $column_pitch}] $pmos_y \
         w $w l $l nf 1 guard 0
-    gate  $name $gate_net gates
-    strip $name -1 $left  pmos_drain
-    strip $name  1 $right pmos_drain
+    gate  $name $gate_net pmos_gates
+    strip $name -1 $left  drains
+    strip $name  1 $right drains
 }
 
 #---- taps and well
-set row_left  [expr {-4 * $column_pitch}]
-set row_right [expr {9.5 * $column_pitch}]
+# Each tap bar reaches its supply track between two gate stubs.
+set row_left  [expr {-7 * $column_pitch}]
+set row_right [expr {6 * $column_pitch}]
 tap ps $row_left $ptap_y $row_right $ptap_y
-stub nmos_drain VSS [expr {3.5 * $column_pitch}] $ptap_y
+stub nmos_gates VSS [expr {-3.5 * $column_pitch}] $ptap_y
 
-rect nwell [expr {$row_left - 0.4}] [expr {$pmos_y - $pmos_half - 0.2}] \
+rect nwell [expr {$row_left - 0.4}] [expr {$pmos_y - $pmos_half - 0.4}] \
            [expr {$row_right + 0.4}] [expr {$ntap_y + $tap_width / 2 + 0.4}]
 tap ns $row_left $ntap_y $row_right $ntap_y
-stub pmos_drain VDD 0 $ntap_y
+stub pmos_gates VDD [expr {-5 * $column_pitch}] $ntap_y
 
 #---- wiring
 draw_tracks
