@@ -24,9 +24,10 @@ rstb   src_s  strobe  100
 *---- device under test
 xdut   inp    inn     strobe pump vdd 0  comparator
 
-*---- logic input on PUMP
+*---- PUMP wire and logic input
 xmlp   pumpb  pump    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmln   pumpb  pump    0      0    sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cwpump pump   0       20f
 
 *---- latch start, PUMP high as the first decision will leave it
 .ic v(xdut.q)={vdd} v(xdut.qb)=0

@@ -48,5 +48,6 @@ cwfb     FB   VSS  10f
 cwvnh1   VNH1 VSS  10f
 cwvnh2   VNH2 VSS  10f
 cwvref   VREF VSS  10f
+cwpump   PUMP VSS  20f
 
 .ends tobdoublerail
