@@ -4,7 +4,7 @@
 CONFIG  := signoff/tobdoublerail.toml
 CORNER  ?= tt
 
-.PHONY: regulation bench crossings test generated layout signoff clean
+.PHONY: regulation bench crossings test generated layout plots signoff clean
 
 #---- main job
 # The whole rail at one corner, nominal devices, with and without load:
@@ -39,6 +39,15 @@ layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
+
+#---- plots
+# Pictures of each drawn cell for the datasheet
+PYTHON_EXE ?= python3
+
+plots: layout
+	for gds in $(LAYOUTS); do \
+	    $(PYTHON_EXE) doc/plots/layout.py $$gds doc/plots/$$(basename $$gds .gds)_layout.png; \
+	done
 
 #---- sign-off
 signoff:
