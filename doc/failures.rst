@@ -243,3 +243,114 @@ Fix
    Not made yet. A slow DC path that pulls each level-up latch toward the
    state of its gate phase would let it recover. The case stays in the
    pending list under a key of the project's own.
+
+5. Layout
+=========
+
+5.1 Unused gate pads under the metal-1 minimum area
+---------------------------------------------------
+
+Seen
+   Magic's full DRC of the first comparator drawing reported 69 metal-1
+   minimum-area errors.
+
+Cause
+   The kit's MOSFET generator draws a gate contact pad at both ends of each
+   device. The pad that no wire lands on is smaller than the metal-1 minimum
+   area on its own.
+
+Fix
+   Both pads of every device get a metal-1 landing.
+
+5.2 Ideal wire capacitor in a drawn schematic
+---------------------------------------------
+
+Seen
+   LVS of the comparator refused the 20 fF capacitor on PUMP as an ideal
+   element.
+
+Cause
+   The schematic carried the estimated wire load of the PUMP net inside the
+   cell.
+
+Fix
+   The comparator schematic holds only devices. The PUMP wire, which runs
+   between two blocks in the undrawn top level, is estimated in the top cell
+   and in the offset bench.
+
+5.3 Planted crossed gate read as a short
+----------------------------------------
+
+Seen
+   The first version of the planted comparator fault made LVS report INP and
+   INN shorted instead of a crossed gate.
+
+Cause
+   The two gate nets of the input quad shared one track row, so moving one
+   gate contact merged the nets.
+
+Fix
+   Each gate net has a track row of its own, and the script stops with an
+   error when two nets would overlap in a row.
+
+5.4 Decisions alternating after the first comparator drawing
+------------------------------------------------------------
+
+Seen
+   A transient run of the extracted comparator alone at slow_cold, nominal
+   devices, with a steady 0.5 mV input (a run outside the project's benches)
+   alternated its decision at every strobe. The worst decision delay of 30
+   samples was 7.4 ns, over the 6 ns that the decision timing allows.
+
+Cause
+   A decision's kick stayed on the preamplifier outputs until the next
+   strobe, about 4 mV against 0.6 mV on the schematic. The outputs ran
+   0.9 um beside the StrongARM's inner nodes and carried 16 fF of wire.
+
+Fix
+   Both logic rows bring their drains into one middle channel, so the
+   preamplifier outputs no longer run beside the StrongARM. The same run
+   then decided consistently. About 2 mV of kick is still left, from the
+   13 fF of wire that the preamplifier outputs carry, and the extracted
+   decision delay is 2.70, 4.60 and 1.76 ns at tt, slow_cold and fast_hot
+   (offset bench, worst of 30 samples).
+
+6. Measurements
+===============
+
+6.1 A start-up that balances below regulation passed the settling row
+---------------------------------------------------------------------
+
+Seen
+   The settling measurement took its 2 % band around the record's own final
+   value. A start-up that balances at 4.5 V therefore settled in a few
+   microseconds and passed, and the slow_cold start-up without load that
+   stuck at 5.25 V settled in 9.09 us by that measure.
+
+Cause
+   Nothing tied the final value to the regulated level.
+
+Fix
+   The start-up settling fails with a message unless the mean of the last
+   2 us lies within 5.335 to 5.665 V, in the start-up and restart decks. The
+   final value and the peak after enable are printed as figures of their
+   own, and a record that balances at 4.5 V is in the tests.
+
+6.2 A no-load regulation record could pass with a dead pump
+-----------------------------------------------------------
+
+Seen
+   The regulation record started at 5.5 V and lasted 4 us. Without load the
+   dividers drain the output by only 10 to 40 mV a microsecond, so the
+   record stayed inside the 3 % band with few or no toggles, and the supply
+   current was averaged over a window that could hold none.
+
+Cause
+   The start state already met the row.
+
+Fix
+   The record starts 200 mV low at both loads, so the loop must pump the
+   output up by itself. The no-load record runs 5 us and the 10 uA record
+   3 us. A record with fewer than three toggles after the first microsecond
+   fails, and the supply current is averaged from the first to the last
+   toggle of the window, over whole toggle intervals.
