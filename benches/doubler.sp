@@ -33,8 +33,9 @@ rfb    flyb  fly   50
 cga1   ga1   0     0.3p
 cgb1   gb1   0     0.3p
 
-*---- V1, split so the stage input is measured alone
-* The booster and the level-up stages take vhi, the NMOS switches vin.
+*---- V1, split so the switches are metered alone
+* The booster, gate phase complements and level-up stage take vhi, the
+* NMOS switches vin.
 vhi    vhis  0     {v1}
 rhi    vhis  vhi   10
 chi    vhi   0     3p
@@ -43,32 +44,44 @@ rin    vins  vin   10
 
 *---- booster and stage under test
 xboost pa pb ga gb cka2 ckb2 ga2 gb2 vhi vdd 0  booster
-xstage vin dvout vhi vnh cka2 ckb2 ga2 gb2 0  doubler
-+      cside=44.6 cup=7 wn=10 wp=16
+xstage vin dvout vhi vnh cka2 ckb2 ga2 gb2 vhi ddrive 0  doubler
++      cside=44.6 cup=5 wn=10 wp=16
 
 *---- NMOS gate level as in the top cell
-xrht   vout  vnh   0  sky130_fd_pr__res_high_po  w=0.35 l=890
-xrhb   vnh   vhi   0  sky130_fd_pr__res_high_po  w=0.35 l=110
-xch    vnh   0     sky130_fd_pr__cap_mim_m3_1  w=22.2 l=22.2
+xrht   vout  vnh   0  sky130_fd_pr__res_high_po  w=0.35 l=4450
+xrhb   vnh   vhi   0  sky130_fd_pr__res_high_po  w=0.35 l=550
+xch    vnh   vhi   sky130_fd_pr__cap_mim_m3_1  w=22.2 l=22.2
 
 *---- output held near 5.5 V
+* vmeter takes the transfer switches, vdrive the level-up stage.
 vmeter dvout vout  0
+vdrive ddrive vout 0
 cload  vout  0     100p
 rhold  vout  vhold 1k
 vhold  vhold 0     5.5
 iload  vout  0     {iload}
 
-.ic v(vout)=5.5 v(xstage.fa)={v1} v(xstage.fb)={v1}
+.param vnh = {v1 + 0.11*(5.5 - v1)}
+
+*---- phase A lifted
+.ic v(xclkgen.phase_master)={vdd} v(xclkgen.phase_slave)=0
++   v(xclkgen.enable_master)={vdd} v(xclkgen.enable_slave)=0
++   v(vout)=5.5 v(vhi)={v1} v(xstage.fa)=5.5 v(xstage.fb)={v1}
++   v(xstage.gna)={vnh} v(xstage.gnb)={vnh + 0.93*v1}
++   v(xstage.lua)=5.5 v(xstage.luab)={v1} v(xstage.lub)={v1} v(xstage.lubb)=5.5
 
 .control
 set num_threads=1
-save v(vout) v(pa) i(vmeter) i(vin)
-tran 0.5n 1.2u
+save v(vout) v(clk) v(pa) v(ga2) v(gb2) v(cka2) v(ckb2) v(xstage.pga) v(xstage.pgb)
++    i(vmeter) i(vdrive) i(vin)
+tran 0.2n 1.2u
 
 let iout = i(vmeter)
+let idrive = -i(vdrive)
 let iin = -i(vin)
 set wr_singlescale
 set wr_vecnames
-wrdata doubler.dat v(vout) v(pa) iout iin
+wrdata doubler.dat v(vout) v(clk) v(pa) v(ga2) v(gb2) v(cka2) v(ckb2)
++    v(xstage.pga) v(xstage.pgb) iout idrive iin
 .endc
 .end

@@ -4,10 +4,12 @@
 * Every MIM has its bottom plate (second terminal) on the driven side, and
 * its bottom-plate parasitic to VSS from the kit's metal-3 capacitance,
 * 12.37 aF/um2 of area and 40.99 aF/um of edge.
+* VPHASE must be tied to VIN and VDRIVE to VOUT. They are separate ports so
+* that a bench can meter the switches apart from the gate drive.
 * A bench must .ic the level-up latches (lua, lub, luab, lubb) and the NMOS
 * gates (gna, gnb) for a defined start.
-.subckt doubler VIN VOUT VLO VNH CKA CKB GA GB VSS
-+ cside=89.3 cup=9.9 wn=20 wp=40
+.subckt doubler VIN VOUT VLO VNH CKA CKB GA GB VPHASE VDRIVE VSS
++ cside=89.3 cup=4 wn=20 wp=40
 
 *---- flying capacitors
 xca    fa   CKA  sky130_fd_pr__cap_mim_m3_1  w={cside} l={cside}
@@ -16,10 +18,25 @@ cpa    CKA  VSS  {cside*cside*12.37e-18 + 4*cside*40.99e-18}
 cpb    CKB  VSS  {cside*cside*12.37e-18 + 4*cside*40.99e-18}
 
 *---- NMOS charge switches
-* Each gate takes the opposite flying node through cna/cnb. Width from a
-* 2 ns refill time constant at 1 V of overdrive into the stage-1 capacitor.
-xmna   fa   gna  VIN  VIN  sky130_fd_pr__nfet_g5v0d10v5  w={wn}  l=0.5  ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xmnb   fb   gnb  VIN  VIN  sky130_fd_pr__nfet_g5v0d10v5  w={wn}  l=0.5  ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+* Each switch sits in its own isolated p-well (pwa, pwb) over a deep n-well
+* on VIN. Each gate takes the opposite flying node through cna/cnb.
+xmna   fa   gna  VIN  pwa  sky130_fd_pr__nfet_g5v0d10v5  w={wn}  l=0.5  ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xmnb   fb   gnb  VIN  pwb  sky130_fd_pr__nfet_g5v0d10v5  w={wn}  l=0.5  ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+
+*---- p-well selection
+* Each p-well follows the lower of VIN and its flying node. A plate falls
+* one step before the opposite plate bootstraps this switch, and while the
+* stage output is low the node then runs far below VIN. The selected well
+* keeps the drain junction off and leaves the refill to the channel.
+xmsa1  pwa  VIN  fa   pwa  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsa2  pwa  fa   VIN  pwa  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsb1  pwb  VIN  fb   pwb  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsb2  pwb  fb   VIN  pwb  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Well to deep n-well junction of the switch, its selectors and one
+* restorer, from the kit's 0.38 fF/um2 and 0.37 fF/um at zero bias.
+cpwa   pwa  VIN  {(2.5*wn + 12)*0.38f + (2*wn + 16)*0.37f}
+cpwb   pwb  VIN  {(2.5*wn + 12)*0.38f + (2*wn + 16)*0.37f}
 
 *---- NMOS gate coupling
 * 0.5 pF against about 40 fF of gate load passes 93 % of the flying swing.
@@ -31,9 +48,10 @@ cpnb   fa   VSS  5.6f
 *---- NMOS gate restore
 * Cross-coupled restorers pull the low gate exactly to VNH, which sits a
 * little above VIN, so the off switch stays off in every rest state while
-* the high gate floats at VNH plus the coupled swing.
-xmra   gna  gnb  VNH  VIN  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrb   gnb  gna  VNH  VIN  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the high gate floats at VNH plus the coupled swing. Each gate follows the
+* opposite flying node, so its restorer shares that node's p-well.
+xmra   gna  gnb  VNH  pwb  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrb   gnb  gna  VNH  pwa  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *---- PMOS transfer switches
 * Gates from the level-up stage, at VOUT when off and VLO when on.
@@ -49,43 +67,72 @@ xmwb2  wb   fb   VOUT wb   sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58 a
 
 *---- gate phase complements
 * GA and GB swing 0 to VIN, so the complements run from VIN.
-xmia1  gab  GA   VIN  VIN  sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmia2  gab  GA   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmib1  gbb  GB   VIN  VIN  sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmib2  gbb  GB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmia1  gab  GA   VPHASE VPHASE sky130_fd_pr__pfet_g5v0d10v5  w=6  l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmia2  gab  GA   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=3    l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmib1  gbb  GB   VPHASE VPHASE sky130_fd_pr__pfet_g5v0d10v5  w=6  l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmib2  gbb  GB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=3    l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 *---- level-up latches
-* Latches between VLO and VOUT, flipped through cup from the gate phase
-* and its complement. Weak long devices so the coupled step wins.
+* Latches between VLO and VOUT. The gate phase and its complement set them
+* through pull-downs, which hold the state at DC, and kick them through cup
+* for speed. Weak long latch devices so both win.
 xcua   lua  GA   sky130_fd_pr__cap_mim_m3_1  w={cup} l={cup}
 xcuab  luab gab  sky130_fd_pr__cap_mim_m3_1  w={cup} l={cup}
 cpua   GA   VSS  {cup*cup*12.37e-18 + 4*cup*40.99e-18}
 cpuab  gab  VSS  {cup*cup*12.37e-18 + 4*cup*40.99e-18}
-xmla1  lua  luab VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5  w=0.5  l=1    ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmla2  lua  luab VLO  VLO  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=1    ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmla3  luab lua  VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5  w=0.5  l=1    ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmla4  luab lua  VLO  VLO  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=1    ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmla1  lua  luab VDRIVE VDRIVE sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmla2  lua  luab VLO  VLO  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=4    ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmla3  luab lua  VDRIVE VDRIVE sky130_fd_pr__pfet_g5v0d10v5  w=0.5  l=1  ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmla4  luab lua  VLO  VLO  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=4    ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 xcub   lub  GB   sky130_fd_pr__cap_mim_m3_1  w={cup} l={cup}
 xcubb  lubb gbb  sky130_fd_pr__cap_mim_m3_1  w={cup} l={cup}
 cpub   GB   VSS  {cup*cup*12.37e-18 + 4*cup*40.99e-18}
 cpubb  gbb  VSS  {cup*cup*12.37e-18 + 4*cup*40.99e-18}
-xmlb1  lub  lubb VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5  w=0.5  l=1    ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmlb2  lub  lubb VLO  VLO  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=1    ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmlb3  lubb lub  VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5  w=0.5  l=1    ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmlb4  lubb lub  VLO  VLO  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=1    ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmlb1  lub  lubb VDRIVE VDRIVE sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlb2  lub  lubb VLO  VLO  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=4    ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmlb3  lubb lub  VDRIVE VDRIVE sky130_fd_pr__pfet_g5v0d10v5  w=0.5  l=1  ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmlb4  lubb lub  VLO  VLO  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=4    ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+*---- latch pull-downs
+* Two cascoded pull-downs set each latch node, both on VIN cascodes that
+* keep every switch drain under VIN. The first ends in a switch to VLO, so
+* it pulls the node to VSS in stage 1 and never conducts in stage 2. The
+* second ends in a switch to VSS behind a PMOS clamp on VLO, which stops
+* the node near VLO + |Vtp| in stage 2 and leaves the latch to take it
+* the rest of the way. Each clamp sits in its own n-well on the latch node.
+xmka1  luab VIN  nab  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmka2  nab  GA   VLO  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmka3  luab VLO  cab  luab sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmka4  cab  VIN  sab  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmka5  sab  GA   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xmka6  lua  VIN  na   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=6    l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmka7  na   gab  VLO  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=6    l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmka8  lua  VLO  ca   lua  sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmka9  ca   VIN  sa   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmka10 sa   gab  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xmkb1  lubb VIN  nbb  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkb2  nbb  GB   VLO  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkb3  lubb VLO  cbb  lubb sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmkb4  cbb  VIN  sbb  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmkb5  sbb  GB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xmkb6  lub  VIN  nb   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=6    l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmkb7  nb   gbb  VLO  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=6    l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmkb8  lub  VLO  cb   lub  sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmkb9  cb   VIN  sb   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmkb10 sb   gbb  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 *---- transfer gate drivers
-* GA high leaves luab low, so one inverter puts pga at VLO. Sized for a
-* 1 ns edge into the transfer PMOS gate.
-xmda1  bua  luab VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmda2  bua  luab VLO  VLO  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmda3  pga  bua  VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5  w=8    l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmda4  pga  bua  VLO  VLO  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
+* One inverter from the kicked latch node, so GA high puts pga at VLO one
+* gate delay after the kick. The 8 um PMOS gives about a 0.5 ns edge into
+* the stage-1 transfer gate.
+xmda1  pga  lua  VDRIVE VDRIVE sky130_fd_pr__pfet_g5v0d10v5  w=12 l=0.5  ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmda2  pga  lua  VLO  VLO  sky130_fd_pr__nfet_g5v0d10v5  w=3    l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-xmdb1  bub  lubb VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdb2  bub  lubb VLO  VLO  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdb3  pgb  bub  VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5  w=8    l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmdb4  pgb  bub  VLO  VLO  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdb1  pgb  lub  VDRIVE VDRIVE sky130_fd_pr__pfet_g5v0d10v5  w=12 l=0.5  ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmdb2  pgb  lub  VLO  VLO  sky130_fd_pr__nfet_g5v0d10v5  w=3    l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 .ends doubler

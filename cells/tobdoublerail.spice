@@ -9,17 +9,18 @@ xclkgen  CLK EN PUMP STROBE CKA1 CKB1 GA1 GB1 PA PB GA GB VDD VSS  clkgen
 *---- stage 1, VDD to V1
 * 16 pF and 4 pF give Cp = C1 C2 / (C1 + 4 C2) = 2.0 pF, a 45 mV packet
 * at fast_hot into 100 pF.
-xstage1  VDD V1 VSS VNH1 CKA1 CKB1 GA1 GB1 VSS  doubler
-+        cside=89.3 cup=9.9 wn=20 wp=40
+xstage1  VDD V1 VSS VNH1 CKA1 CKB1 GA1 GB1 VDD V1 VSS  doubler
++        cside=89.3 cup=6 wn=20 wp=40
 
 *---- booster on V1
 xbooster PA PB GA GB CKA2 CKB2 GA2 GB2 V1 VDD VSS  booster
 
 *---- stage 2, V1 to VOUT
-* A quarter of stage 1 in capacitance and about half in switch width,
-* with a 0.1 pF level-up coupling for the 3 V gate phases.
-xstage2  V1 VOUT V1 VNH2 CKA2 CKB2 GA2 GB2 VSS  doubler
-+        cside=44.6 cup=7 wn=10 wp=16
+* A quarter of stage 1 in capacitance and about half in switch width.
+* The 50 fF level-up coupling kicks a latch node by about 0.55 V1, more
+* than half the latch span VOUT - V1 and less than all of it.
+xstage2  V1 VOUT V1 VNH2 CKA2 CKB2 GA2 GB2 V1 VOUT VSS  doubler
++        cside=44.6 cup=5 wn=10 wp=16
 
 *---- V1 reservoir
 * Holds V1 while the booster lifts a stage-2 plate and the stage-1
@@ -29,13 +30,16 @@ xcv1     V1   VSS  sky130_fd_pr__cap_mim_m3_1  w=38.6 l=38.6
 *---- NMOS gate levels
 * VNH1 sits 18 % of the way from VDD to V1 and VNH2 11 % of the way from
 * V1 to VOUT, about 0.25 V over each stage's VIN in regulation, below the
-* NMOS threshold so the off switch stays off.
+* NMOS threshold so the off switch stays off. The restorers draw only
+* leakage, so VNH2 takes 0.5 uA from VOUT. Its capacitor sits on V1 so
+* that VNH2 follows V1 through start-up and never falls below it.
 xrh1t    V1   VNH1 VSS  sky130_fd_pr__res_high_po  w=0.35 l=820
 xrh1b    VNH1 VDD  VSS  sky130_fd_pr__res_high_po  w=0.35 l=180
 xch1     VNH1 VSS  sky130_fd_pr__cap_mim_m3_1  w=22.2 l=22.2
-xrh2t    VOUT VNH2 VSS  sky130_fd_pr__res_high_po  w=0.35 l=890
-xrh2b    VNH2 V1   VSS  sky130_fd_pr__res_high_po  w=0.35 l=110
-xch2     VNH2 VSS  sky130_fd_pr__cap_mim_m3_1  w=22.2 l=22.2
+xrh2t    VOUT VNH2 VSS  sky130_fd_pr__res_high_po  w=0.35 l=4450
+xrh2b    VNH2 V1   VSS  sky130_fd_pr__res_high_po  w=0.35 l=550
+xch2     VNH2 V1   sky130_fd_pr__cap_mim_m3_1  w=22.2 l=22.2
+cpch2    V1   VSS  {22.2*22.2*12.37e-18 + 4*22.2*40.99e-18}
 
 *---- feedback
 xdivider VOUT FB VSS  divider

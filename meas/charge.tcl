@@ -54,3 +54,44 @@ proc meas::reverse_charge {times current toggles} {
     }
     return $worst
 }
+
+#---- charge per toggle
+
+# Mean net charge per interval between consecutive toggle times, for a
+# supply that the stage only draws from (level-up latches and drivers).
+proc meas::charge_per_toggle {times current toggles} {
+    if {[llength $toggles] < 2} {
+        error "charge_per_toggle: needs at least two toggle times"
+    }
+    set total 0.0
+    foreach from [lrange $toggles 0 end-1] to [lrange $toggles 1 end] {
+        if {$to <= $from} {
+            error "charge_per_toggle: toggle times must increase ($from then $to)"
+        }
+        set total [expr {$total + [meas::mean $times $current $from $to] * ($to - $from)}]
+    }
+    return [expr {$total / ([llength $toggles] - 1)}]
+}
+
+#---- end of a transfer
+
+# Last time between from and to at which the current exceeds fraction of
+# its largest forward value there, interpolated.
+proc meas::transfer_end {times current from to fraction} {
+    lassign [meas::window $times $current $from $to] window_times window_values
+    set peak [tcl::mathfunc::max {*}$window_values]
+    if {$peak <= 0.0} {
+        error "transfer_end: no forward current between $from and $to"
+    }
+    set level [expr {$fraction * $peak}]
+    set end [lindex $window_times 0]
+    foreach t0 [lrange $window_times 0 end-1] t1 [lrange $window_times 1 end] \
+            i0 [lrange $window_values 0 end-1] i1 [lrange $window_values 1 end] {
+        if {$i0 > $level && $i1 <= $level} {
+            set end [expr {$t0 + ($t1 - $t0) * ($i0 - $level) / ($i0 - $i1)}]
+        } elseif {$i1 > $level} {
+            set end $t1
+        }
+    }
+    return $end
+}

@@ -12,36 +12,56 @@ set stress_instances {
 
 #---- gate and drain stress
 set stress_probes {
-    {doubler      xmna   fa    gna   vin  }
-    {doubler      xmnb   fb    gnb   vin  }
-    {doubler      xmra   gna   gnb   vnh  }
-    {doubler      xmrb   gnb   gna   vnh  }
-    {doubler      xmpa   fa    pga   vout }
-    {doubler      xmpb   fb    pgb   vout }
-    {doubler      xmwa1  wa    vout  fa   }
-    {doubler      xmwa2  wa    fa    vout }
-    {doubler      xmwb1  wb    vout  fb   }
-    {doubler      xmwb2  wb    fb    vout }
-    {doubler      xmia1  gab   ga    vin  }
-    {doubler      xmia2  gab   ga    vss  }
-    {doubler      xmib1  gbb   gb    vin  }
-    {doubler      xmib2  gbb   gb    vss  }
-    {doubler      xmla1  lua   luab  vout }
-    {doubler      xmla2  lua   luab  vlo  }
-    {doubler      xmla3  luab  lua   vout }
-    {doubler      xmla4  luab  lua   vlo  }
-    {doubler      xmlb1  lub   lubb  vout }
-    {doubler      xmlb2  lub   lubb  vlo  }
-    {doubler      xmlb3  lubb  lub   vout }
-    {doubler      xmlb4  lubb  lub   vlo  }
-    {doubler      xmda1  bua   luab  vout }
-    {doubler      xmda2  bua   luab  vlo  }
-    {doubler      xmda3  pga   bua   vout }
-    {doubler      xmda4  pga   bua   vlo  }
-    {doubler      xmdb1  bub   lubb  vout }
-    {doubler      xmdb2  bub   lubb  vlo  }
-    {doubler      xmdb3  pgb   bub   vout }
-    {doubler      xmdb4  pgb   bub   vlo  }
+    {doubler      xmna   fa    gna   vin   }
+    {doubler      xmnb   fb    gnb   vin   }
+    {doubler      xmsa1  pwa   vin   fa    }
+    {doubler      xmsa2  pwa   fa    vin   }
+    {doubler      xmsb1  pwb   vin   fb    }
+    {doubler      xmsb2  pwb   fb    vin   }
+    {doubler      xmra   gna   gnb   vnh   }
+    {doubler      xmrb   gnb   gna   vnh   }
+    {doubler      xmpa   fa    pga   vout  }
+    {doubler      xmpb   fb    pgb   vout  }
+    {doubler      xmwa1  wa    vout  fa    }
+    {doubler      xmwa2  wa    fa    vout  }
+    {doubler      xmwb1  wb    vout  fb    }
+    {doubler      xmwb2  wb    fb    vout  }
+    {doubler      xmia1  gab   ga    vphase}
+    {doubler      xmia2  gab   ga    vss   }
+    {doubler      xmib1  gbb   gb    vphase}
+    {doubler      xmib2  gbb   gb    vss   }
+    {doubler      xmla1  lua   luab  vdrive}
+    {doubler      xmla2  lua   luab  vlo   }
+    {doubler      xmla3  luab  lua   vdrive}
+    {doubler      xmla4  luab  lua   vlo   }
+    {doubler      xmlb1  lub   lubb  vdrive}
+    {doubler      xmlb2  lub   lubb  vlo   }
+    {doubler      xmlb3  lubb  lub   vdrive}
+    {doubler      xmlb4  lubb  lub   vlo   }
+    {doubler      xmka1  luab  vin   nab   }
+    {doubler      xmka2  nab   ga    vlo   }
+    {doubler      xmka3  luab  vlo   cab   }
+    {doubler      xmka4  cab   vin   sab   }
+    {doubler      xmka5  sab   ga    vss   }
+    {doubler      xmka6  lua   vin   na    }
+    {doubler      xmka7  na    gab   vlo   }
+    {doubler      xmka8  lua   vlo   ca    }
+    {doubler      xmka9  ca    vin   sa    }
+    {doubler      xmka10 sa    gab   vss   }
+    {doubler      xmkb1  lubb  vin   nbb   }
+    {doubler      xmkb2  nbb   gb    vlo   }
+    {doubler      xmkb3  lubb  vlo   cbb   }
+    {doubler      xmkb4  cbb   vin   sbb   }
+    {doubler      xmkb5  sbb   gb    vss   }
+    {doubler      xmkb6  lub   vin   nb    }
+    {doubler      xmkb7  nb    gbb   vlo   }
+    {doubler      xmkb8  lub   vlo   cb    }
+    {doubler      xmkb9  cb    vin   sb    }
+    {doubler      xmkb10 sb    gbb   vss   }
+    {doubler      xmda1  pga   lua   vdrive}
+    {doubler      xmda2  pga   lua   vlo   }
+    {doubler      xmdb1  pgb   lub   vdrive}
+    {doubler      xmdb2  pgb   lub   vlo   }
     {booster_lift xmi1   inb   in    vdd  }
     {booster_lift xmi2   inb   in    vss  }
     {booster_lift xmi3   ind   inb   vdd  }
@@ -72,15 +92,28 @@ set stress_probes {
 
 #---- switch junctions
 # Rows are cell, name, anode, cathode. Transfer PMOS drains and sources on
-# their switched wells, NMOS wells (on VIN) on their drains and sources.
+# their switched n-wells, NMOS drains and sources under their switched
+# p-wells (the source row also covers the well on its deep n-well at VIN),
+# and every level-up latch node against both latch rails.
 set junction_probes {
-    {doubler  xmpa.drain    fa   wa}
-    {doubler  xmpa.source   vout wa}
-    {doubler  xmpb.drain    fb   wb}
-    {doubler  xmpb.source   vout wb}
-    {doubler  xmna.drain    vin  fa}
-    {doubler  xmnb.drain    vin  fb}
-    {doubler  xmra.drain    vin  gna}
-    {doubler  xmrb.drain    vin  gnb}
-    {doubler  xmra.source   vin  vnh}
+    {doubler  xmpa.drain    fa    wa    }
+    {doubler  xmpa.source   vout  wa    }
+    {doubler  xmpb.drain    fb    wb    }
+    {doubler  xmpb.source   vout  wb    }
+    {doubler  xmna.drain    pwa   fa    }
+    {doubler  xmna.source   pwa   vin   }
+    {doubler  xmnb.drain    pwb   fb    }
+    {doubler  xmnb.source   pwb   vin   }
+    {doubler  xmra.drain    pwb   gna   }
+    {doubler  xmrb.drain    pwa   gnb   }
+    {doubler  xmra.source   pwb   vnh   }
+    {doubler  xmrb.source   pwa   vnh   }
+    {doubler  lua.high      lua   vdrive}
+    {doubler  lua.low       vlo   lua   }
+    {doubler  luab.high     luab  vdrive}
+    {doubler  luab.low      vlo   luab  }
+    {doubler  lub.high      lub   vdrive}
+    {doubler  lub.low       vlo   lub   }
+    {doubler  lubb.high     lubb  vdrive}
+    {doubler  lubb.low      vlo   lubb  }
 }
