@@ -35,17 +35,19 @@ cgb1   gb1   0     0.3p
 
 *---- V1, split so the switches are metered alone
 * The booster, gate phase complements and level-up stage take vhi, the
-* NMOS switches vin.
+* NMOS switches vin through vmin. Each side has a 3 pF reservoir.
 vhi    vhis  0     {v1}
 rhi    vhis  vhi   10
 chi    vhi   0     3p
 vin    vins  0     {v1}
-rin    vins  vin   10
+rin    vins  vinr  10
+cin    vinr  0     3p
+vmin   vinr  vin   0
 
 *---- booster and stage under test
 xboost pa pb ga gb cka2 ckb2 ga2 gb2 vhi vdd 0  booster
 xstage vin dvout vhi vnh cka2 ckb2 ga2 gb2 vhi ddrive 0  doubler
-+      cside=44.6 cup=5 wn=10 wp=16
++      cside=44.6 cup=5 wn=10 wp=24
 
 *---- NMOS gate level as in the top cell
 xrht   vout  vnh   0  sky130_fd_pr__res_high_po  w=0.35 l=4450
@@ -53,9 +55,9 @@ xrhb   vnh   vhi   0  sky130_fd_pr__res_high_po  w=0.35 l=550
 xch    vnh   vhi   sky130_fd_pr__cap_mim_m3_1  w=22.2 l=22.2
 
 *---- output held near 5.5 V
-* vmeter takes the transfer switches, vdrive the level-up stage.
-vmeter dvout vout  0
-vdrive ddrive vout 0
+* vmout takes the transfer switches, vmdrv the level-up stage.
+vmout  dvout vout  0
+vmdrv  ddrive vout 0
 cload  vout  0     100p
 rhold  vout  vhold 1k
 vhold  vhold 0     5.5
@@ -70,18 +72,27 @@ iload  vout  0     {iload}
 +   v(xstage.gna)={vnh} v(xstage.gnb)={vnh + 0.93*v1}
 +   v(xstage.lua)=5.5 v(xstage.luab)={v1} v(xstage.lub)={v1} v(xstage.lubb)=5.5
 
+* Gear integration, because the trapezoidal rule rings from step to step
+* in the device capacitance on the metered ports, which reads as reverse
+* charge of either sign.
+.options method=gear
+
 .control
 set num_threads=1
 save v(vout) v(clk) v(pa) v(ga2) v(gb2) v(cka2) v(ckb2) v(xstage.pga) v(xstage.pgb)
-+    i(vmeter) i(vdrive) i(vin)
++    i(vmout) i(vmdrv) i(vmin) v(vin) v(vhi) v(vnh) v(xstage.fa) v(xstage.fb)
++    v(xstage.wa) v(xstage.wb) v(xstage.pwa) v(xstage.pwb) v(xstage.gna) v(xstage.gnb)
++    v(xstage.lua) v(xstage.luab) v(xstage.lub) v(xstage.lubb)
 tran 0.2n 1.2u
 
-let iout = i(vmeter)
-let idrive = -i(vdrive)
-let iin = -i(vin)
+let iout = i(vmout)
+let idrive = -i(vmdrv)
+let iin = i(vmin)
 set wr_singlescale
 set wr_vecnames
 wrdata doubler.dat v(vout) v(clk) v(pa) v(ga2) v(gb2) v(cka2) v(ckb2)
-+    v(xstage.pga) v(xstage.pgb) iout idrive iin
++    v(xstage.pga) v(xstage.pgb) iout idrive iin v(vin) v(vhi) v(vnh)
++    v(xstage.fa) v(xstage.fb) v(xstage.wa) v(xstage.wb) v(xstage.pwa) v(xstage.pwb)
++    v(xstage.gna) v(xstage.gnb) v(xstage.lua) v(xstage.luab) v(xstage.lub) v(xstage.lubb)
 .endc
 .end

@@ -7,13 +7,16 @@
 .subckt booster PA PB GA GB CKA2 CKB2 GA2 GB2 VHI VDD VSS
 
 *---- plate phases
-* 40 um output PMOS and 16 um NMOS give about 1.5 ns edges into the 3 pF
-* stage-2 flying capacitor at VHI = 3 V.
+* 40 um output PMOS and 16 um NMOS swing a stage-2 plate in about 0.2 ns
+* (10 to 90 %, slow_cold, doubler bench). The 4 pF flying capacitor floats
+* while both its switches are open, so the edge sees mostly its bottom
+* plate, and the output stage carries the transfer that follows.
 xplata PA CKA2 VHI VDD VSS booster_lift wpo=40 wno=16 wpd=6 wnd=3
 xplatb PB CKB2 VHI VDD VSS booster_lift wpo=40 wno=16 wpd=6 wnd=3
 
 *---- gate phases
-* The stage-2 level-up stage loads each gate phase with about 0.5 pF.
+* The stage-2 level-up stage loads each gate phase with about 0.1 pF: the
+* 50 fF coupling capacitor, the complement inverter and a pull-down gate.
 xgatea GA GA2  VHI VDD VSS booster_lift wpo=8  wno=4  wpd=2 wnd=1
 xgateb GB GB2  VHI VDD VSS booster_lift wpo=8  wno=4  wpd=2 wnd=1
 

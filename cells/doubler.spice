@@ -18,8 +18,10 @@ cpa    CKA  VSS  {cside*cside*12.37e-18 + 4*cside*40.99e-18}
 cpb    CKB  VSS  {cside*cside*12.37e-18 + 4*cside*40.99e-18}
 
 *---- NMOS charge switches
-* Each switch sits in its own isolated p-well (pwa, pwb) over a deep n-well
-* on VIN. Each gate takes the opposite flying node through cna/cnb.
+* Each gate takes the opposite flying node through cna/cnb. Stage-1 width
+* for a refill time constant of about 3 ns into 16 pF: 184 Ohm at the
+* 1.8 V of gate drive that regulation leaves at slow_cold. Each switch
+* sits in its own isolated p-well (pwa, pwb) over a deep n-well on VIN.
 xmna   fa   gna  VIN  pwa  sky130_fd_pr__nfet_g5v0d10v5  w={wn}  l=0.5  ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 xmnb   fb   gnb  VIN  pwb  sky130_fd_pr__nfet_g5v0d10v5  w={wn}  l=0.5  ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 

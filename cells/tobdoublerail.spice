@@ -16,11 +16,12 @@ xstage1  VDD V1 VSS VNH1 CKA1 CKB1 GA1 GB1 VDD V1 VSS  doubler
 xbooster PA PB GA GB CKA2 CKB2 GA2 GB2 V1 VDD VSS  booster
 
 *---- stage 2, V1 to VOUT
-* A quarter of stage 1 in capacitance and about half in switch width.
-* The 50 fF level-up coupling kicks a latch node by about 0.55 V1, more
-* than half the latch span VOUT - V1 and less than all of it.
+* A quarter of stage 1 in capacitance and half in NMOS width. The 24 um
+* PMOS ends a transfer about 7 ns after it closes at slow_cold. The 50 fF
+* level-up coupling kicks a latch node by about 0.55 V1, more than half
+* the latch span VOUT - V1 and less than all of it.
 xstage2  V1 VOUT V1 VNH2 CKA2 CKB2 GA2 GB2 V1 VOUT VSS  doubler
-+        cside=44.6 cup=5 wn=10 wp=16
++        cside=44.6 cup=5 wn=10 wp=24
 
 *---- V1 reservoir
 * Holds V1 while the booster lifts a stage-2 plate and the stage-1

@@ -86,3 +86,28 @@ foreach from [lrange $toggles 0 end-1] to [lrange $toggles 1 end] {
     set settle [expr {max($settle, $end - $start)}]
 }
 puts "settle_ns = [expr {1e9 * $settle}]"
+
+#---- switch junctions
+# The junction rows of the probe table, on the stage's own nodes, from the
+# first toggle on. The meters are 0 V sources, so the switch and level-up
+# supplies read as VOUT.
+set interpreter [interp create]
+$interpreter eval [list source [file join [file dirname [file normalize [info script]]] stress_probes.tcl]]
+set rows [$interpreter eval {set junction_probes}]
+interp delete $interpreter
+set ports {vin vin vout vout vlo vhi vnh vnh vdrive vout}
+set probes {}
+foreach row $rows {
+    lassign $row cell name anode cathode
+    if {$cell ne "doubler"} continue
+    lappend probes [list $name {*}[lmap node [list $anode $cathode] {
+        expr {[dict exists $ports $node] ? [dict get $ports $node] : "xstage.$node"}
+    }]]
+}
+set first  [lsearch -sorted -real -bisect $times [lindex $toggles 0]]
+set steady [dict replace $record columns [dict map {name values} [dict get $record columns] {
+    lrange $values $first end
+}]]
+set worst [meas::forward_maximum $steady $probes]
+puts "junction_fwd_max_v = [dict get $worst value]"
+puts "note: largest junction forward bias at [dict get $worst name]"
