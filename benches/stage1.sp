@@ -27,7 +27,8 @@ cga    ga    0     15f
 cgb    gb    0     15f
 
 *---- stage under test
-xstage vdd v1 0 vnh1 cka1 ckb1 ga1 gb1 vdd v1 0  doubler
+* vmout meters the transfer switches alone.
+xstage vdd sout 0 vnh1 cka1 ckb1 ga1 gb1 vdd v1 0  doubler
 +      cside=89.3 cup=6 wn=20 wp=40
 
 *---- NMOS gate level as in the top cell
@@ -39,6 +40,7 @@ xch    vnh1  0     sky130_fd_pr__cap_mim_m3_1  w=22.2 l=22.2
 * The reservoir is the top cell's V1 capacitor.
 .param vheld = 3.0
 xcv1   v1    0     sky130_fd_pr__cap_mim_m3_1  w=38.6 l=38.6
+vmout  sout  v1    0
 rhold  v1    vheld 10
 vhold  vheld 0     {vheld}
 
@@ -49,11 +51,14 @@ vhold  vheld 0     {vheld}
 +   v(xstage.gna)={vdd + 0.18*(vheld - vdd)} v(xstage.gnb)={vdd + 0.18*(vheld - vdd) + 0.93*vdd}
 +   v(xstage.lua)={vheld} v(xstage.luab)=0 v(xstage.lub)=0 v(xstage.lubb)={vheld}
 
+.options method=gear
+
 .control
 set num_threads=1
-save v(vdd) v(ga1) v(gb1) v(cka1) v(ckb1) v(xstage.pga) v(xstage.pgb)
+save v(vdd) v(ga1) v(gb1) v(cka1) v(ckb1) v(xstage.pga) v(xstage.pgb) i(vmout)
 
 let missed = 0
+let reverse_max = 0
 let delay_max = 0
 let open_min = 1
 let close_min = 1
@@ -85,6 +90,18 @@ while run < 3
   let pgb_edges = floor(length(pgb_high)*mean(abs(pgb_high[1,$&upper] - pgb_high[0,$&lower])) + 0.5)
   let missed = missed + abs(ga_edges - pga_edges) + abs(gb_edges - pgb_edges)
   echo "v1 $&level: gate phase edges $&ga_edges $&gb_edges, transfer gate edges $&pga_edges $&pgb_edges"
+
+  *---- charge back through the transfer switches after 50 ns
+  * Only the 3.0 V level lies below the stage's open-circuit output at
+  * slow_cold, so only there is the forward charge a packet.
+  let current = i(vmout)*(time gt 50n)
+  let forward = integ(current*(current gt 0))
+  let reverse = integ(-current*(current lt 0))
+  let reverse_pct = 100*reverse[$&upper]/forward[$&upper]
+  if run eq 0
+    let reverse_max = reverse_pct
+  end
+  echo "v1 $&level: reverse charge $&reverse_pct % of forward"
 
   *---- delay and plate order of every toggle
   * A PMOS opens as its gate phase falls and its gate rises; its plate
@@ -124,6 +141,7 @@ let levelup_delay_ns = delay_max*1e9
 let open_lead_ns = open_min*1e9
 let close_lag_ns = close_min*1e9
 echo "missed_flips = $&missed"
+echo "reverse_3v0_pct = $&reverse_max"
 echo "levelup_delay_ns = $&levelup_delay_ns"
 echo "open_lead_ns = $&open_lead_ns"
 echo "close_lag_ns = $&close_lag_ns"
