@@ -75,9 +75,9 @@ xmib1  gbb  GB   VPHASE VPHASE sky130_fd_pr__pfet_g5v0d10v5  w=6  l=0.5  ad=1.74
 xmib2  gbb  GB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=3    l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 *---- level-up latches
-* Latches between VLO and VOUT. The gate phase and its complement set them
-* through pull-downs, which hold the state at DC, and kick them through cup
-* for speed. Weak long latch devices so both win.
+* Latches between VLO and VOUT, kicked through cup by the gate phase and
+* its complement and pulled down by both. Weak long latch NMOS so that the
+* pull-downs win.
 xcua   lua  GA   sky130_fd_pr__cap_mim_m3_1  w={cup} l={cup}
 xcuab  luab gab  sky130_fd_pr__cap_mim_m3_1  w={cup} l={cup}
 cpua   GA   VSS  {cup*cup*12.37e-18 + 4*cup*40.99e-18}
@@ -97,12 +97,14 @@ xmlb3  lubb lub  VDRIVE VDRIVE sky130_fd_pr__pfet_g5v0d10v5  w=0.5  l=1  ad=0.15
 xmlb4  lubb lub  VLO  VLO  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=4    ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 *---- latch pull-downs
-* Two cascoded pull-downs set each latch node, both on VIN cascodes that
+* Two cascoded pull-downs act on each latch node, both on VIN cascodes that
 * keep every switch drain under VIN. The first ends in a switch to VLO, so
-* it pulls the node to VSS in stage 1 and never conducts in stage 2. The
-* second ends in a switch to VSS behind a PMOS clamp on VLO, which stops
-* the node near VLO + |Vtp| in stage 2 and leaves the latch to take it
-* the rest of the way. Each clamp sits in its own n-well on the latch node.
+* it pulls the node to VSS in stage 1, where it holds the latch state at
+* DC, and never conducts in stage 2. The second ends in a switch to VSS
+* behind a PMOS clamp on VLO and stops the node near VLO + 1.4 V in stage
+* 2. That alone does not flip the stage-2 latch against its cross-coupled
+* NMOS, so stage 2 still needs the kick. Each clamp sits in its own n-well
+* on the latch node.
 xmka1  luab VIN  nab  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmka2  nab  GA   VLO  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmka3  luab VLO  cab  luab sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
