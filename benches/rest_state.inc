@@ -20,6 +20,8 @@
 +   v(xdut.xstage1.lub)=0        v(xdut.xstage1.lubb)={v1_0}
 +   v(xdut.xstage2.lua)={vout0}  v(xdut.xstage2.luab)={v1_0}
 +   v(xdut.xstage2.lub)={v1_0}   v(xdut.xstage2.lubb)={vout0}
++   v(xdut.xstage1.pwa)={vdd}    v(xdut.xstage1.pwb)={vdd}
++   v(xdut.xstage2.pwa)={v1_0}   v(xdut.xstage2.pwb)={v1_0}
 
 *---- comparator and clock generator
 +   v(xdut.xcomp.q)=0                   v(xdut.xcomp.qb)={vdd}
