@@ -46,20 +46,22 @@ xcbot9  FB    VSS        sky130_fd_pr__cap_mim_m3_1  w=25    l=25
 *---- node compensation
 * Every tap must satisfy sum C (v - v_neighbour) = 0 at its resistive
 * voltage, otherwise the string lags FB by hundreds of nanoseconds through
-* the unit capacitance. Tap nt8 to nt1 each get a capacitor to TOP of
-* 48 fF x a/(1 - a), a being its fraction of TOP.
-* nb1 needs only 4.8 fF to TOP, under the smallest MIM, so 48 fF across
-* xrb1 does the same. The trim to TOP then balances FB against that, its own
-* poly and 25 fF of comparator gate and wire.
-xctrim  FB    TOP        sky130_fd_pr__cap_mim_m3_1  w=3.14  l=3.14
-xcnb1   FB    nb1        sky130_fd_pr__cap_mim_m3_1  w=4.77  l=4.77
-xcg8    nt8   TOP        sky130_fd_pr__cap_mim_m3_1  w=2.86  l=2.86
-xcg7    nt7   TOP        sky130_fd_pr__cap_mim_m3_1  w=3.57  l=3.57
-xcg6    nt6   TOP        sky130_fd_pr__cap_mim_m3_1  w=4.34  l=4.34
+* the unit capacitance. Tap nt8 to nt1 each get a capacitor to TOP of about
+* 48 fF x a/(1 - a), a being its fraction of TOP, and then trimmed so that
+* the sum also holds with the extracted wiring.
+* nb1 needs only 4.8 fF to TOP, under the smallest MIM, so it takes the
+* smallest plate from nt6 instead, and xcg6 carries the extra load.
+* The trim balances FB against its own poly and 25 fF of comparator gate
+* and wire.
+xctrim  FB    TOP        sky130_fd_pr__cap_mim_m3_1  w=2.96  l=2.96
+xcnb1   nb1   nt6        sky130_fd_pr__cap_mim_m3_1  w=2.00  l=2.00
+xcg8    nt8   TOP        sky130_fd_pr__cap_mim_m3_1  w=2.71  l=2.71
+xcg7    nt7   TOP        sky130_fd_pr__cap_mim_m3_1  w=3.49  l=3.49
+xcg6    nt6   TOP        sky130_fd_pr__cap_mim_m3_1  w=4.70  l=4.70
 xcg5    nt5   TOP        sky130_fd_pr__cap_mim_m3_1  w=5.24  l=5.24
-xcg4    nt4   TOP        sky130_fd_pr__cap_mim_m3_1  w=6.35  l=6.35
+xcg4    nt4   TOP        sky130_fd_pr__cap_mim_m3_1  w=6.39  l=6.39
 xcg3    nt3   TOP        sky130_fd_pr__cap_mim_m3_1  w=7.88  l=7.88
-xcg2    nt2   TOP        sky130_fd_pr__cap_mim_m3_1  w=10.28 l=10.28
-xcg1    nt1   TOP        sky130_fd_pr__cap_mim_m3_1  w=15.40 l=15.40
+xcg2    nt2   TOP        sky130_fd_pr__cap_mim_m3_1  w=10.49 l=10.49
+xcg1    nt1   TOP        sky130_fd_pr__cap_mim_m3_1  w=16.33 l=16.33
 
 .ends divider
