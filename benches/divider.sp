@@ -6,10 +6,10 @@ divider tracking through a start-up staircase and hold
 .include ../cells/comparator.spice
 
 *---- timing
-* 170 packets bring TOP to 5.5 V in 4.3 us, the fastest start-up seen on the
-* whole rail. The hold then pumps every ninth decision.
+* 80 packets bring TOP to 5.5 V in 2 us, a little faster than the whole
+* rail's start-up at tt (2.5 us). The hold then pumps every 12th decision.
 .param tstart  = 50n
-.param npacket = 170
+.param npacket = 80
 .param tramp   = {tstart + npacket * 25n}
 .csparam tstart = {tstart}
 
@@ -24,13 +24,13 @@ vstb    stbs   0      pulse(0 {vdd} 5n 0.5n 0.5n 11.5n 25n)
 rstb    stbs   strobe 100
 
 *---- pump packets
-* Each packet comes from a 12.4 V source through 16.5 kOhm for 6 ns, which
-* gives 45 mV steps at 0 V and 25 mV at 5.5 V on 100 pF, and lands 8 ns after
-* the strobe as the stage-2 transfer does.
+* Each packet comes from the 7.2 V open-loop level through 3 kOhm for 6 ns,
+* which gives 144 mV steps at 0 V and 34 mV at 5.5 V on 100 pF, and lands
+* 8 ns after the strobe as the stage-2 transfer does.
 vtick   tick   0      pulse(0 1 {tstart + 13n} 1n 1n 5n 25n)
 vramp   ramp   0      pwl(0 1 {tramp} 1 {tramp + 1n} 0)
-vhold   hold   0      pulse(0 1 {tramp + 213n} 1n 1n 5n 225n)
-bpump   0      top    i = (v(tick) * v(ramp) + v(hold)) * (12.375 - v(top)) / 16.5k
+vhold   hold   0      pulse(0 1 {tramp + 288n} 1n 1n 5n 300n)
+bpump   0      top    i = (v(tick) * v(ramp) + v(hold)) * (7.2 - v(top)) / 3k
 
 *---- output load
 * 580 kOhm draws about 10 uA at 5.5 V and holds TOP at 0 V before the first
@@ -55,7 +55,7 @@ op
 let idc_ua = -i(vstatic) * 1e6
 print idc_ua
 
-tran 0.1n 6.5u 0 0.2n
+tran 0.1n 4.5u 0 0.2n
 
 *---- tracking error
 * Judged from one decision after the first packet, while TOP is above 1 V.
