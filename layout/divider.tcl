@@ -61,7 +61,7 @@ proc via {x y from to} {
     }
 }
 
-# Place a generator cell with its origin at x, y.
+# Place a generator cell centred at x, y.
 proc place {name model x y args} {
     box values 0 0 0 0
     magic::gencell sky130::$model $name {*}$args
@@ -79,7 +79,6 @@ proc place {name model x y args} {
 
 proc plate_left   {x s} { return [expr {$x - $s / 2.0 - 0.93}] }
 proc plate_right  {x s} { return [expr {$x + $s / 2.0 + 0.93}] }
-proc plate_top    {y s} { return [expr {$y + $s / 2.0 + 0.2}] }
 proc top_plate_x  {x s} { return [expr {$x - 0.73}] }
 
 #==============================================================================
