@@ -1,6 +1,6 @@
 tobdoublerail start-up from 0 V
 *------------------------------------------------------------------------------
-* startup.sp  enable at 0.5 us, 16 us of record, stress maxima
+* startup.sp  enable at 0.5 us, 12 us of record, stress maxima
 *------------------------------------------------------------------------------
 .include ../cells/clkgen.spice
 .include ../cells/booster.spice
@@ -23,7 +23,7 @@ tobdoublerail start-up from 0 V
 set num_threads=1
 save v(vout) v(en) v(xdut.fb) v(vref)
 .include stress_save.inc
-tran 1n 16u uic
+tran 1n 12u uic
 
 set wr_singlescale
 set wr_vecnames
