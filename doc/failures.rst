@@ -354,3 +354,26 @@ Fix
    3 us. A record with fewer than three toggles after the first microsecond
    fails, and the supply current is averaged from the first to the last
    toggle of the window, over whole toggle intervals.
+
+7. Simulation
+=============
+
+7.1 Toggles without a pump request under device bypass
+------------------------------------------------------
+
+Seen
+   With ``.options klu bypass=1`` the regulation record at tt without load
+   (schematic pump, drawn comparator and divider) pumped the output from
+   5.50 V up to 5.62 V in 5 us, with eight toggles. A rerun that saved the
+   clock generator's phase flop showed its slave latch flip 7 ns after a
+   CLK edge while the capture clock was low and PUMP was 0, within one
+   0.85 ns time step.
+
+Cause
+   Device bypass keeps a device's last evaluation while its terminal
+   voltages move less than the tolerances, so the Newton iteration of a
+   long step converged on the other state of a static latch. The same
+   record with KLU alone showed no toggle without a pump request.
+
+Fix
+   The sign-off runs KLU without device bypass.
