@@ -25,7 +25,9 @@ istep  vout  0     pulse(0 10u 1.5u 10n 10n 2u 10)
 .control
 set num_threads=1
 save v(vout)
-tran 1n 5u
+* Steps are held under 0.5 ns: a longer step across a clock-generator edge
+* converged on the wrong state of its phase flop.
+tran 1n 5u 0 0.5n
 
 set wr_singlescale
 set wr_vecnames

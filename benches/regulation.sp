@@ -45,7 +45,9 @@ save v(vout) v(xdut.v1) i(vdd) v(vtn) v(vtp) v(xdut.pa)
 +    v(xdut.xstage1.gna) v(xdut.xstage1.gnb)
 +    v(xdut.xstage2.fa) v(xdut.xstage2.fb) v(xdut.xstage2.pga) v(xdut.xstage2.pgb)
 +    v(xdut.xstage2.gna) v(xdut.xstage2.gnb)
-tran 1n $&tstop
+* Steps are held under 0.5 ns: a longer step across a clock-generator edge
+* converged on the wrong state of its phase flop.
+tran 1n $&tstop 0 0.5n
 
 set wr_singlescale
 set wr_vecnames

@@ -29,7 +29,9 @@ tobdoublerail restart of enable from a held pump state
 set num_threads=1
 save v(vout) v(en) v(xdut.fb) v(vref)
 .include stress_save.inc
-tran 1n 8u
+* Steps are held under 0.5 ns: a longer step across a clock-generator edge
+* converged on the wrong state of its phase flop.
+tran 1n 8u 0 0.5n
 
 set wr_singlescale
 set wr_vecnames

@@ -23,7 +23,9 @@ tobdoublerail start-up from 0 V
 set num_threads=1
 save v(vout) v(en) v(xdut.fb) v(vref)
 .include stress_save.inc
-tran 1n 12u uic
+* Steps are held under 0.5 ns: a longer step across a clock-generator edge
+* converged on the wrong state of its phase flop.
+tran 1n 12u 0 0.5n uic
 
 set wr_singlescale
 set wr_vecnames

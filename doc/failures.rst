@@ -377,3 +377,24 @@ Cause
 
 Fix
    The sign-off runs KLU without device bypass.
+
+7.2 Toggles without a pump request in long time steps
+-----------------------------------------------------
+
+Seen
+   Without device bypass the same record (regulation, tt, no load, KLU)
+   still toggled twice with PUMP at 0, at 0.39 and 0.57 us, and the output
+   crept up to 5.56 V. The phase flop's slave flipped in a 0.69 ns step
+   that also held the whole rising edge of the capture clock.
+
+Cause
+   The capture clock is made inside the clock generator, so it sets no
+   breakpoint. The step control let one step take the whole edge, and the
+   Newton iteration of that step converged on the other state of the
+   slave latch.
+
+Fix
+   Every whole-circuit deck limits the step to 0.5 ns. The same record then
+   toggled only on pump requests (0.8 us, run with the extra nodes saved).
+   A tighter truncation tolerance (trtol = 1) also removed the toggles, at
+   2.2 times the CPU time.

@@ -33,8 +33,8 @@ foreach time [meas::crossings $times [column v(xdut.pa)] [expr {$vdd / 2}]] {
 }
 puts "toggles = [llength $toggles]"
 if {[llength $toggles] < 3} {
-    error "post_regulation: [llength $toggles] toggles between $from s and $to s,\
-           fewer than the 3 that the window needs"
+    error [format "post_regulation: %d toggles from %g s to %g s, fewer than\
+           the 3 that the window needs" [llength $toggles] $from $to]
 }
 
 #---- output
