@@ -2,7 +2,7 @@
 
 tobdoublerail is a regulated 5.5 V transmit rail for ultrasound pulsers, built on SKY130 from the 1.8 V core supply. Two cascaded cross-coupled voltage doublers raise VDD to about 6.3 V open loop at 10 uA. A booster on the first stage's output lifts the second stage's plate and gate phases to that rail, and a level-up stage in each doubler holds its PMOS transfer gates at the stage output. The NMOS switches are cross-coupled and their gates are restored to a divided DC level. A resistively loaded preamplifier and a StrongARM latch compare a 2/11 copy of the output with the 1.000 V reference at each clock edge and let the pump move one packet only while the output is low.
 
-The circuit is hand-written SPICE on the SKY130 PDK under `$PDK_ROOT`, one block a file in `cells/`. This release is the first cut: every block is on transistors and simulated as a schematic with estimated wire and bottom-plate loads. Nothing is drawn yet.
+The circuit is hand-written SPICE on the SKY130 PDK under `$PDK_ROOT`, one block a file in `cells/`. The comparator and the feedback divider are drawn by Magic scripts in `layout/` from the PDK's device generators, and every whole-circuit figure simulates their extracted netlists (capacitance only). The clock generator, booster and doubler stages are simulated as schematics with estimated wire and bottom-plate loads.
 
 ## 1. Block diagram
 
@@ -77,32 +77,33 @@ Each leaf block is one file in `cells/`, listed here with its ports.
 |---|---|---|---|
 | clkgen | nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1 | CLK EN PUMP STROBE CKA1 CKB1 GA1 GB1 PA PB GA GB VDD VSS | strobe at each CLK edge, enable synchroniser, phase flop toggled by PUMP, four-phase taps, stage-1 plate drivers |
 | booster | nfet_g5v0d10v5, pfet_g5v0d10v5 | PA PB GA GB CKA2 CKB2 GA2 GB2 VHI VDD VSS | four equal lifts from 0..VDD to 0..VHI with break-before-make outputs |
-| doubler | nfet_g5v0d10v5, pfet_g5v0d10v5, cap_mim_m3_1 | VIN VOUT VLO VNH CKA CKB GA GB VSS | cross-coupled NMOS restored to VNH, PMOS transfer gates from level-up latches between VLO and VOUT, switched wells |
-| divider | res_high_po, cap_mim_m3_1 | TOP FB VSS | 9 + 2 identical units with end dummies and speed-up capacitors |
+| doubler | nfet_g5v0d10v5, pfet_g5v0d10v5, cap_mim_m3_1 | VIN VOUT VLO VNH CKA CKB GA GB VPHASE VDRIVE VSS | cross-coupled NMOS restored to VNH in selected p-wells, PMOS transfer gates from level-up latches between VLO and VOUT with pull-downs from the gate phases, switched n-wells |
+| divider | res_high_po, cap_mim_m3_1 | TOP FB VSS | 9 + 2 identical units with end dummies, every tap balanced by a MIM to TOP, eleven equal FB plates |
 | comparator | nfet_01v8, pfet_01v8, res_high_po | INP INN STROBE PUMP VDD VSS | resistively loaded preamplifier, StrongARM latch, SR latch, PUMP = 1 while INP < INN |
 
 The booster takes VDD as well as its own rail, because each lift makes the complement of its input phase in the VDD domain for its cross-coupled shifter.
 
 ## 5. Use
 
-Two commands do everything on a fresh machine. The first runs the main job, the whole rail at the typical corner with 10 uA, and prints VOUT (`vout_v`), ripple (`ripple_mv`) and supply current (`idd_ua`) with the other regulation figures. The second runs the tests of the measurement code and the cells, which `.ci/run` also calls.
+The main job runs the whole rail at the typical corner with nominal devices, once with 10 uA and once without load, and prints VOUT (`vout_v`), ripple (`ripple_mv`) and supply current (`idd_ua`) with the other regulation figures. It exits 0 when the rail regulates. `make test` runs the tests of the measurement code and the cells, which `.ci/run` also calls.
 
 ```
 make regulation
 make test
 ```
 
-`make bench BENCH=startup CORNER=slow_cold` runs any other bench at one corner, and `make signoff` runs the whole sign-off.
+`make layout` draws the comparator and divider into `build/layout/`. `make bench BENCH=startup CORNER=slow_cold` runs any other bench at one corner, `make crossings` runs the block benches once at the crossings of the specification's ranges, `make plots` redraws the layout pictures in `doc/plots/`, and `make signoff` runs the whole sign-off of the rail.
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Tcl and make. `signoff run signoff/tobdoublerail.toml` judges every row of the specification at every corner. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, Netgen, KLayout, Tcl and make. `signoff run` on each configuration in `signoff/` judges every row of the specification at every corner, and for the drawn cells also DRC, LVS and extraction. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list.
 
 ## 6. Files
 
 | Path | Contents |
 |---|---|
 | `cells/` | one block a file: clkgen, booster, doubler, divider, comparator and the top cell |
-| `benches/` | ngspice decks: regulation, startup, restart, loadstep, offset, doubler, clkgen |
+| `layout/` | Magic scripts that draw the comparator and the divider |
+| `benches/` | ngspice decks: regulation, startup, restart, loadstep, offset, doubler, stage1, divider, clkgen, with the shared rail stimulus and rest state |
 | `meas/` | Tcl measurements run as bench post scripts, the stress probe table and its include generator |
 | `tests/` | tcltest files, `tests/cases/` with the known-answer records and their generator |
-| `signoff/` | the sign-off configuration, the locked limits copy and the pending list |
-| `doc/` | design review record and design failures |
+| `signoff/` | the configurations of the rail, the comparator and the divider, the locked limits copy, the planted layout fault, the crossings configuration and the pending list |
+| `doc/` | design review record, design failures and the layout pictures with their generator |
