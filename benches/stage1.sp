@@ -1,4 +1,4 @@
-tobdoublerail stage 1 driven by clkgen, output held at three levels
+tobdoublerail stage 1 driven by clkgen, output held at four levels
 *------------------------------------------------------------------------------
 * stage1.sp  level-up flips and plate order of stage 1
 *------------------------------------------------------------------------------
@@ -29,7 +29,7 @@ cgb    gb    0     15f
 *---- stage under test
 * vmout meters the transfer switches alone.
 xstage vdd sout 0 vnh1 cka1 ckb1 ga1 gb1 vdd v1 0  doubler
-+      cside=89.3 cup=6 wn=20 wp=40
++      cside=89.3 cup=6 cupb=6 wn=20 wp=40 wsel=10 cwell=5.5
 
 *---- NMOS gate level as in the top cell
 xrht   v1    vnh1  0  sky130_fd_pr__res_high_po  w=0.35 l=820
@@ -56,19 +56,22 @@ vhold  vheld 0     {vheld}
 .control
 set num_threads=1
 save v(vdd) v(ga1) v(gb1) v(cka1) v(ckb1) v(xstage.pga) v(xstage.pgb) i(vmout)
++    v(xstage.fa) v(xstage.fb) v(xstage.pwa) v(xstage.pwb)
 
 let missed = 0
 let reverse_max = 0
 let delay_max = 0
 let open_min = 1
 let close_min = 1
-let levels = vector(3)
+let junction_max = -1
+let levels = vector(4)
 let levels[0] = 3.0
 let levels[1] = 3.4
 let levels[2] = 3.8
+let levels[3] = 1.7
 
 let run = 0
-while run < 3
+while run < 4
   let level = levels[run]
   alterparam vheld = $&level
   reset
@@ -102,6 +105,15 @@ while run < 3
     let reverse_max = reverse_pct
   end
   echo "v1 $&level: reverse charge $&reverse_pct % of forward"
+
+  *---- NMOS drain and source junctions after 50 ns
+  let settled = time gt 50n
+  let drain_a = vecmax((v(xstage.pwa) - v(xstage.fa))*settled - 1 + settled)
+  let drain_b = vecmax((v(xstage.pwb) - v(xstage.fb))*settled - 1 + settled)
+  let source_a = vecmax((v(xstage.pwa) - v(vdd))*settled - 1 + settled)
+  let source_b = vecmax((v(xstage.pwb) - v(vdd))*settled - 1 + settled)
+  let junction_max = max(junction_max, max(max(drain_a, drain_b), max(source_a, source_b)))
+  echo "v1 $&level: drain junctions $&drain_a $&drain_b, source junctions $&source_a $&source_b"
 
   *---- delay and plate order of every toggle
   * A PMOS opens as its gate phase falls and its gate rises; its plate
@@ -145,5 +157,6 @@ echo "reverse_3v0_pct = $&reverse_max"
 echo "levelup_delay_ns = $&levelup_delay_ns"
 echo "open_lead_ns = $&open_lead_ns"
 echo "close_lag_ns = $&close_lag_ns"
+echo "junction_fwd_max_v = $&junction_max"
 .endc
 .end

@@ -9,7 +9,7 @@
 * A bench must .ic the level-up latches (lua, lub, luab, lubb) and the NMOS
 * gates (gna, gnb) for a defined start.
 .subckt doubler VIN VOUT VLO VNH CKA CKB GA GB VPHASE VDRIVE VSS
-+ cside=89.3 cup=4 wn=20 wp=40
++ cside=89.3 cup=4 cupb=4 wn=20 wp=40 wsel=2 cwell=4
 
 *---- flying capacitors
 xca    fa   CKA  sky130_fd_pr__cap_mim_m3_1  w={cside} l={cside}
@@ -30,15 +30,24 @@ xmnb   fb   gnb  VIN  pwb  sky130_fd_pr__nfet_g5v0d10v5  w={wn}  l=0.5  ad={wn*0
 * one step before the opposite plate bootstraps this switch, and while the
 * stage output is low the node then runs far below VIN. The selected well
 * keeps the drain junction off and leaves the refill to the channel.
-xmsa1  pwa  VIN  fa   pwa  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsa2  pwa  fa   VIN  pwa  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsb1  pwb  VIN  fb   pwb  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsb2  pwb  fb   VIN  pwb  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsa1  pwa  VIN  fa   pwa  sky130_fd_pr__nfet_g5v0d10v5  w={wsel} l=0.5  ad={wsel*0.29} as={wsel*0.29} pd={2*wsel+0.58} ps={2*wsel+0.58}
+xmsa2  pwa  fa   VIN  pwa  sky130_fd_pr__nfet_g5v0d10v5  w={wsel} l=0.5  ad={wsel*0.29} as={wsel*0.29} pd={2*wsel+0.58} ps={2*wsel+0.58}
+xmsb1  pwb  VIN  fb   pwb  sky130_fd_pr__nfet_g5v0d10v5  w={wsel} l=0.5  ad={wsel*0.29} as={wsel*0.29} pd={2*wsel+0.58} ps={2*wsel+0.58}
+xmsb2  pwb  fb   VIN  pwb  sky130_fd_pr__nfet_g5v0d10v5  w={wsel} l=0.5  ad={wsel*0.29} as={wsel*0.29} pd={2*wsel+0.58} ps={2*wsel+0.58}
 
 * Well to deep n-well junction of the switch, its selectors and one
 * restorer, from the kit's 0.38 fF/um2 and 0.37 fF/um at zero bias.
-cpwa   pwa  VIN  {(2.5*wn + 12)*0.38f + (2*wn + 16)*0.37f}
-cpwb   pwb  VIN  {(2.5*wn + 12)*0.38f + (2*wn + 16)*0.37f}
+cpwa   pwa  VIN  {(2.5*wn + 5*wsel + 2)*0.38f + (2*wn + 4*wsel + 8)*0.37f}
+cpwb   pwb  VIN  {(2.5*wn + 5*wsel + 2)*0.38f + (2*wn + 4*wsel + 8)*0.37f}
+
+*---- p-well coupling
+* Each well is also coupled to its own flying node. The selectors conduct
+* only a threshold past the crossing, and a 0.2 ns plate edge outruns
+* them, so the coupling carries the well through the edge.
+xcwa   pwa  fa   sky130_fd_pr__cap_mim_m3_1  w={cwell} l={cwell}
+xcwb   pwb  fb   sky130_fd_pr__cap_mim_m3_1  w={cwell} l={cwell}
+cpwca  fa   VSS  {cwell*cwell*12.37e-18 + 4*cwell*40.99e-18}
+cpwcb  fb   VSS  {cwell*cwell*12.37e-18 + 4*cwell*40.99e-18}
 
 *---- NMOS gate coupling
 * 0.5 pF against about 40 fF of gate load passes 93 % of the flying swing.
@@ -76,21 +85,23 @@ xmib2  gbb  GB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=3    l=0.5  ad=0.87 a
 
 *---- level-up latches
 * Latches between VLO and VOUT, kicked through cup by the gate phase and
-* its complement and pulled down by both. Weak long latch NMOS so that the
+* through cupb by its complement, and pulled down by both. The complement
+* node has no driver load, so it takes the smaller coupling in stage 2 to
+* keep its kick inside the latch span. Weak long latch NMOS so that the
 * pull-downs win.
 xcua   lua  GA   sky130_fd_pr__cap_mim_m3_1  w={cup} l={cup}
-xcuab  luab gab  sky130_fd_pr__cap_mim_m3_1  w={cup} l={cup}
+xcuab  luab gab  sky130_fd_pr__cap_mim_m3_1  w={cupb} l={cupb}
 cpua   GA   VSS  {cup*cup*12.37e-18 + 4*cup*40.99e-18}
-cpuab  gab  VSS  {cup*cup*12.37e-18 + 4*cup*40.99e-18}
+cpuab  gab  VSS  {cupb*cupb*12.37e-18 + 4*cupb*40.99e-18}
 xmla1  lua  luab VDRIVE VDRIVE sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmla2  lua  luab VLO  VLO  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=4    ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmla3  luab lua  VDRIVE VDRIVE sky130_fd_pr__pfet_g5v0d10v5  w=0.5  l=1  ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmla4  luab lua  VLO  VLO  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=4    ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 xcub   lub  GB   sky130_fd_pr__cap_mim_m3_1  w={cup} l={cup}
-xcubb  lubb gbb  sky130_fd_pr__cap_mim_m3_1  w={cup} l={cup}
+xcubb  lubb gbb  sky130_fd_pr__cap_mim_m3_1  w={cupb} l={cupb}
 cpub   GB   VSS  {cup*cup*12.37e-18 + 4*cup*40.99e-18}
-cpubb  gbb  VSS  {cup*cup*12.37e-18 + 4*cup*40.99e-18}
+cpubb  gbb  VSS  {cupb*cupb*12.37e-18 + 4*cupb*40.99e-18}
 xmlb1  lub  lubb VDRIVE VDRIVE sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlb2  lub  lubb VLO  VLO  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=4    ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmlb3  lubb lub  VDRIVE VDRIVE sky130_fd_pr__pfet_g5v0d10v5  w=0.5  l=1  ad=0.15 as=0.15 pd=1.58 ps=1.58

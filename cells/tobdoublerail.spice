@@ -10,18 +10,19 @@ xclkgen  CLK EN PUMP STROBE CKA1 CKB1 GA1 GB1 PA PB GA GB VDD VSS  clkgen
 * 16 pF and 4 pF give Cp = C1 C2 / (C1 + 4 C2) = 2.0 pF, a 45 mV packet
 * at fast_hot into 100 pF.
 xstage1  VDD V1 VSS VNH1 CKA1 CKB1 GA1 GB1 VDD V1 VSS  doubler
-+        cside=89.3 cup=6 wn=20 wp=40
++        cside=89.3 cup=6 cupb=6 wn=20 wp=40 wsel=10 cwell=5.5
 
 *---- booster on V1
 xbooster PA PB GA GB CKA2 CKB2 GA2 GB2 V1 VDD VSS  booster
 
 *---- stage 2, V1 to VOUT
 * A quarter of stage 1 in capacitance and half in NMOS width. The 24 um
-* PMOS ends a transfer about 7 ns after it closes at slow_cold. The 50 fF
-* level-up coupling kicks a latch node by about 0.55 V1, more than half
-* the latch span VOUT - V1 and less than all of it.
+* PMOS ends a transfer about 7 ns after it closes at slow_cold. The
+* complement latch node carries less load than the kicked one, so it
+* takes the smaller coupling (cupb 3 against cup 5) to keep both kicks
+* inside the latch span VOUT - V1 while their sum still flips it.
 xstage2  V1 VOUT V1 VNH2 CKA2 CKB2 GA2 GB2 V1 VOUT VSS  doubler
-+        cside=44.6 cup=5 wn=10 wp=24
++        cside=44.6 cup=5 cupb=3 wn=10 wp=24 wsel=4 cwell=2
 
 *---- V1 reservoir
 * Holds V1 while the booster lifts a stage-2 plate and the stage-1
