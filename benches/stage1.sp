@@ -64,6 +64,11 @@ let delay_max = 0
 let open_min = 1
 let close_min = 1
 let junction_max = -1
+
+*---- held output levels
+* The 1.7 V level stands for start-up, where every plate fall takes its
+* flying node well below VIN before the opposite plate bootstraps the
+* switch. It is the hardest case for the p-well coupling.
 let levels = vector(4)
 let levels[0] = 3.0
 let levels[1] = 3.4

@@ -43,7 +43,9 @@ cpwb   pwb  VIN  {(2.5*wn + 5*wsel + 2)*0.38f + (2*wn + 4*wsel + 8)*0.37f}
 *---- p-well coupling
 * Each well is also coupled to its own flying node. The selectors conduct
 * only a threshold past the crossing, and a 0.2 ns plate edge outruns
-* them, so the coupling carries the well through the edge.
+* them, so the coupling carries the well through a falling edge. On a
+* rising edge the same coupling lifts the well over VIN until the selector
+* to VIN turns on, so cwell trades the drain junction against the source.
 xcwa   pwa  fa   sky130_fd_pr__cap_mim_m3_1  w={cwell} l={cwell}
 xcwb   pwb  fb   sky130_fd_pr__cap_mim_m3_1  w={cwell} l={cwell}
 cpwca  fa   VSS  {cwell*cwell*12.37e-18 + 4*cwell*40.99e-18}

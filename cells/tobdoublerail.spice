@@ -8,7 +8,8 @@ xclkgen  CLK EN PUMP STROBE CKA1 CKB1 GA1 GB1 PA PB GA GB VDD VSS  clkgen
 
 *---- stage 1, VDD to V1
 * 16 pF and 4 pF give Cp = C1 C2 / (C1 + 4 C2) = 2.0 pF, a 45 mV packet
-* at fast_hot into 100 pF.
+* at fast_hot into 100 pF. The 10 um selectors and 5.5 um well coupling
+* balance the drain and source junctions of the switches at fast_hot.
 xstage1  VDD V1 VSS VNH1 CKA1 CKB1 GA1 GB1 VDD V1 VSS  doubler
 +        cside=89.3 cup=6 cupb=6 wn=20 wp=40 wsel=10 cwell=5.5
 
@@ -20,7 +21,8 @@ xbooster PA PB GA GB CKA2 CKB2 GA2 GB2 V1 VDD VSS  booster
 * PMOS ends a transfer about 7 ns after it closes at slow_cold. The
 * complement latch node carries less load than the kicked one, so it
 * takes the smaller coupling (cupb 3 against cup 5) to keep both kicks
-* inside the latch span VOUT - V1 while their sum still flips it.
+* inside the latch span VOUT - V1 while their sum still flips it. A 2 um
+* well coupling holds its switch junctions under 0.3 V in steady state.
 xstage2  V1 VOUT V1 VNH2 CKA2 CKB2 GA2 GB2 V1 VOUT VSS  doubler
 +        cside=44.6 cup=5 cupb=3 wn=10 wp=24 wsel=4 cwell=2
 
