@@ -1,6 +1,6 @@
 tobdoublerail start-up from 0 V
 *------------------------------------------------------------------------------
-* startup.sp  enable at 0.5 us, 12 us of record, stress maxima
+* startup.sp  enable at 0.5 us, 10 us of record, stress maxima
 *------------------------------------------------------------------------------
 .include ../cells/clkgen.spice
 .include ../cells/booster.spice
@@ -25,7 +25,7 @@ save v(vout) v(en) v(xdut.fb) v(vref)
 .include stress_save.inc
 * Steps are held under 0.5 ns: a longer step across a clock-generator edge
 * converged on the wrong state of its phase flop.
-tran 1n 12u 0 0.5n uic
+tran 1n 10u 0 0.5n uic
 
 set wr_singlescale
 set wr_vecnames

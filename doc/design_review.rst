@@ -7,10 +7,10 @@ tobdoublerail design review record
 
 The plan was reviewed before any circuit existed, by reading and hand
 calculation against the specification, and corrected. The table below keeps
-each finding with its fix and the test or run that covers it. Status gives
-what has been run on the schematic so far, with the bench and corner. Figures
-are schematic figures. "Sign-off run" means the sign-off run of CI on a clean
-clone of this release (SIGNOFF OPEN).
+each finding with its fix and the test or run that covers it, with the
+bench and corner of each figure. Figures are schematic figures unless they
+are marked extracted. "Sign-off run" means the sign-off run of CI on a clean
+clone of the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -48,11 +48,10 @@ clone of this release (SIGNOFF OPEN).
        in the order: active PMOS opens, its plate falls, the other plate
        rises, the other PMOS closes. NMOS stay cross-coupled.
      - doubler bench (clkgen, booster and stage 2, toggling every
-       decision), held at 5 % by a row of the project's own. Sign-off run:
-       3.7, 9.4 and 1.6 % through the PMOS pair at tt, slow_cold and
-       fast_hot, 0.6, 1.7 and 0.3 % through the NMOS pair, dips ahead of a
-       packet of 7.7, 5.1 and 9.6 mV. Missed at slow_cold and listed in
-       the open items.
+       decision), held at 5 % by a row of the project's own. The bench
+       now meters each switch pair apart from the level-up supply (D4):
+       2.16 % through the PMOS pair and 1.29 % through the NMOS pair at
+       slow_cold, 0.59 and 0.25 % at fast_hot, 10 uA, block runs.
    * - R4
      - Cross-coupled stage-1 switches get only V1* - VDD of gate drive,
        about 1.35 V at slow_cold.
@@ -75,19 +74,21 @@ clone of this release (SIGNOFF OPEN).
      - Transfer PMOS wells switched to the higher of flying node and output;
        NMOS in isolated p-wells on VIN.
      - startup and restart print junction_fwd_max_v, held at 0.4 V by rows
-       of the project's own. Sign-off run: 1.40 to 1.65 V at start-up and
-       1.32 to 1.45 V at the restart, always at a stage-1 NMOS drain. A
-       flying node falls by its plate swing one step before the opposite
-       plate bootstraps its NMOS gate, so the drain junction carries the
-       refill until then. Not met, listed in the open items.
+       of the project's own. The first cut read 1.40 to 1.65 V at start-up
+       and 1.32 to 1.45 V at the restart, always at a stage-1 NMOS drain,
+       because a flying node falls one step before the opposite plate
+       bootstraps its NMOS gate. Selected p-wells followed (section 2,
+       R5 and D3). Not met, listed in the open items.
    * - R6
      - A regulation record started with V1 at 2 VDD makes the first packets
        about 30 % larger and inflates the ripple.
      - serious
      - The regulation record starts at V1*, runs 4 us and is measured after
        the first microsecond.
-     - regulation starts every node at its resting level. The comparison of
-       the two starting values of V1 has not been run yet.
+     - regulation starts 200 mV low (P3) with V1 and every latch at its
+       resting level, and is measured after the first microsecond, so the
+       first packets never reach the figures. The comparison of the two
+       starting values of V1 has not been run.
    * - R7
      - An open-loop target of 6.0 V at slow_cold allows start-up of 12.5 to
        16.6 us.
@@ -114,9 +115,11 @@ clone of this release (SIGNOFF OPEN).
      - Without speed-up capacitors the divider lags FB by many decisions.
      - moderate
      - Ctop 1 pF across the top string and Cbot 4.5 pF across the bottom.
-     - A divider step run at tt (100 mV at the top) gave 98 % of the ideal
-       FB step at once, 90 % at 400 ns and a slow return to the DC value.
-       The bench is not in the sign-off set yet.
+     - The lumped pair left FB up to 7 % low after a start-up (W1). The
+       divider is now compensated tap by tap and drawn. divider bench (a
+       start-up staircase and hold, comparator load), row fb_error of the
+       divider's own configuration at 0.5 %: 0.087, 0.092 and 0.071 % on
+       the extracted divider at tt, slow_cold and fast_hot.
    * - R11
      - A third stage would exceed the gate and drain limits in its booster
        and level-up input.
@@ -133,7 +136,144 @@ clone of this release (SIGNOFF OPEN).
        run: output 5.492 to 5.599 V over every corner, load and sample,
        no-load supply current 48.0 uA at tt.
 
-2. Simulation cost
+2. Review of the first cut
+==========================
+
+The first cut was read at review as a designer would, and its whole-circuit
+records were read too. The plan was reviewed a second time from the
+specification alone (P1 to P4). Runs at the review added W1 to W3. The
+table keeps each finding with the run that covers it. Block runs are named
+by bench and corner; "CI run" is the sign-off run of this release on a
+clean clone (section 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, status
+   * - W1
+     - The output overshot to 5.94 to 6.03 V at every start-up while FB sat
+       at VREF, and stayed above 5.665 V past 10 us without load at
+       fast_hot. FB read up to 7 % below 2/11 of VOUT.
+     - serious
+     - The kit's res_high_po puts half of each unit's poly capacitance to
+       substrate at either end, so every tap lags. Each tap now gets a MIM
+       to TOP that balances its charge at its resistive voltage, FB has
+       eleven equal plates (two to TOP, nine to VSS), and the units are
+       311 kOhm (1.6 uA at 5.5 V). The divider is drawn and extracted.
+     - divider bench, row fb_error (0.5 %) of the divider's configuration:
+       0.087, 0.092 and 0.071 % extracted at tt, slow_cold and fast_hot.
+       Rows startup_peak (5.665 V) and startup_final (5.335 to 5.665 V) at
+       0 and 10 uA, every corner: see the CI run.
+   * - W2
+     - The regulation deck started in a resting state that the loop never
+       reaches by itself: records that reached regulation from a start-up
+       read about twice the ripple and 20 to 30 mV more mean.
+     - moderate
+     - The regulation record now starts 200 mV low at both loads (P3), so
+       the loop pumps up by itself before the window opens at 1 us. The
+       start-up record prints its last-2-us mean and ripple beside it.
+     - CI run: vout_v and ripple_mv of regulation against vout_final_v and
+       final_ripple_mv of startup at each corner (section 4).
+   * - D1
+     - The stage-1 level-up latch was flipped only by two capacitive kicks
+       and failed to flip once V1 passed about 1.9 VDD, which stuck the
+       no-load start-up at slow_cold at 5.25 V.
+     - serious
+     - Each latch node has cascoded pull-downs from the gate phase and its
+       complement, one to VLO (a DC-defined state in stage 1) and one to
+       VSS behind a PMOS clamp on VLO. The kicks stay for speed. VNH2 now
+       draws 0.5 uA, not 2.6 uA. Stage 2 is still kick-defined: the clamp
+       stops at V1 + abs(Vtp) and cannot overcome the cross-coupled NMOS.
+     - stage1 bench, V1 held at 1.7, 3.0, 3.4 and 3.8 V: no missed flip at
+       slow_cold or at ff, 1.7 V, 85 C. Start-up without load at slow_cold
+       reached 5.505 V (a run of its own, before the second sizing round).
+       The stage-2 DC state stays open and listed.
+   * - P1
+     - A start-up that balances below regulation passed the settling row,
+       whose band followed the record's own final value.
+     - serious
+     - The settling measurement fails unless the final mean lies within
+       5.335 to 5.665 V, in the start-up and restart decks. Final value and
+       peak are figures of their own.
+     - Measurement tests on a record that balances at 4.5 V. Row
+       startup_final.
+   * - R5, D3
+     - Switch junctions forward-biased at start-up and restart (1.40 to
+       1.65 V at a stage-1 NMOS drain in the first cut), and stage-2 latch
+       nodes kicked past their rails at every toggle, unprobed.
+     - serious (on silicon)
+     - NMOS p-wells selected to the lower of VIN and the flying node, with a
+       small MIM from each well to its node; latch nodes of both stages
+       probed against both rails; stage-2 coupling split per side (5 and
+       3 um plates), so the complement node is not overdriven.
+     - doubler bench: latch nodes within 0.14 V of their rails at slow_cold
+       and fast_hot, junctions 0.19 and 0.26 V. stage1 bench: 0.36 V at
+       slow_cold, 0.46 V at fast_hot at the 1.7 V start-up level. Whole
+       start-up: the stage-1 drain fell from 1.40 to 1.65 V to 0.27 to
+       0.41 V, but the stage-2 latch nodes reach 1.15 to 1.25 V while
+       VOUT - V1 is still small. Rows junction_forward and
+       junction_forward_restart stay missed and listed.
+   * - D4
+     - The reverse-charge figure metered the whole stage output, which also
+       feeds the level-up latches and gate drivers.
+     - moderate
+     - The stage takes its gate-phase and level-up supplies on ports of
+       their own (VPHASE, VDRIVE), so the bench meters each switch pair
+       alone and prints the drive charge as driver_pc.
+     - doubler bench, row reverse_charge (5 %): 2.26 % at slow_cold and
+       0.59 % at fast_hot, 10 uA; driver_pc 0.24 and 0.13 pC.
+   * - P2
+     - A doubler's level-up delays only the gate phase, so a plate could
+       fall before its PMOS opened.
+     - serious
+     - Measured. Stage 1: level-up 1.77 ns in regulation and 3.63 ns with
+       V1 at 1.7 V, the PMOS opens 0.41 ns ahead of its plate fall at
+       slow_cold. Stage 2: level-up 0.41 ns, lead 1.53 ns. The transfer
+       ends 26.5 ns after the CLK edge, 1.5 ns past the next strobe.
+     - stage1 and doubler benches at slow_cold (settle_ns). The order
+       holds. The late transfer end is open and listed.
+   * - P3
+     - A no-load regulation record started at 5.5 V passed with a dead pump,
+       and its supply current could miss whole packets.
+     - serious
+     - Records start at 5.3 V, the no-load record runs 5 us, a window with
+       fewer than two toggles (one whole rest interval) fails, and the
+       supply current is averaged over whole toggle intervals.
+     - regulation bench, every corner and sample in the CI run.
+   * - P4
+     - The n-well selector gated by VOUT was expected to stay off while a
+       flying node runs above VOUT, forward-biasing the transfer PMOS drain.
+     - serious
+     - Gating each selector from the opposite flying node was built and
+       gave 32 % reverse charge at slow_cold, because both nodes are low in
+       the dead time and both selectors conduct. The selectors stay on VOUT.
+     - doubler bench: no node above its well in regulation (junctions 0.19
+       and 0.26 V at slow_cold and fast_hot), so the case does not arise in
+       steady state. At start-up the PMOS drains reach 0.45 to 0.68 V,
+       under the listed junction rows.
+   * - D2
+     - The restart deck left the phase flop, enable synchroniser and NMOS
+       gates to the operating point.
+     - moderate
+     - One rest-state include sets every state that the cells' headers
+       require, consistent with EN at the start. The restart deck runs from
+       a long pause (VOUT 3.0 V, V1 2.6 V) and a short one (5.4 V, 3.5 V).
+     - restart bench at both pauses, every corner, in the CI run.
+   * - W3
+     - The start-up load drew 10 uA from an unpowered rail; VNH2 drew
+       2.6 uA from VOUT; size comments were stale.
+     - minor
+     - The load is a sink that gives way below a few hundred millivolts
+       (no current at 0 V). VNH2 draws 0.5 uA. The booster's and doubler's
+       size comments were refreshed with the sizes.
+     - All whole-circuit decks share the stimulus include.
+
+3. Simulation cost
 ==================
 
 The whole circuit holds about 450 MOSFETs, 268 of them in the clock

@@ -351,7 +351,7 @@ Cause
 Fix
    The record starts 200 mV low at both loads, so the loop must pump the
    output up by itself. The no-load record runs 5 us and the 10 uA record
-   3 us. A record with fewer than three toggles after the first microsecond
+   3 us. A record with fewer than two toggles after the first microsecond
    fails, and the supply current is averaged from the first to the last
    toggle of the window, over whole toggle intervals.
 

@@ -22,9 +22,11 @@ if {$to < 3e-6} {
 }
 
 #---- toggles
-# A toggle is any edge of the stage-1 plate phase PA. Even without load the
-# window must hold at least three toggles, or the output figures would stand
-# on a pump that never ran.
+# A toggle is any edge of the stage-1 plate phase PA. Without load the
+# dividers drain about 21 mV a microsecond against packets of 11 to 31 mV,
+# so the 4 us window holds three to eight toggles. It must hold at least
+# two, one whole rest interval, or the figures would stand on a pump that
+# never ran.
 set toggles {}
 foreach time [meas::crossings $times [column v(xdut.pa)] [expr {$vdd / 2}]] {
     if {$time > $from && $time < $to - 25e-9} {
@@ -32,9 +34,9 @@ foreach time [meas::crossings $times [column v(xdut.pa)] [expr {$vdd / 2}]] {
     }
 }
 puts "toggles = [llength $toggles]"
-if {[llength $toggles] < 3} {
+if {[llength $toggles] < 2} {
     error [format "post_regulation: %d toggles from %g s to %g s, fewer than\
-           the 3 that the window needs" [llength $toggles] $from $to]
+           the 2 that the window needs" [llength $toggles] $from $to]
 }
 
 #---- output
