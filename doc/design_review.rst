@@ -273,7 +273,55 @@ clean clone (section 4).
        size comments were refreshed with the sizes.
      - All whole-circuit decks share the stimulus include.
 
-3. Simulation cost
+3. Crossings
+============
+
+Each block's shortest bench ran once at the crossings of the
+specification's ranges, outside CI, with ``make crossings`` on 2026-12-21
+(schematic, nominal devices, 30 mismatch samples for the offset). The
+corners were fast_hot_low (ff, 1.7 V, 85 C), slow_hot_low (ss, 1.7 V,
+85 C), slow_passives_fast (ss, 1.7 V, -20 C, resistors low, MIM high) and
+fast_passives_slow (ff, 1.9 V, 85 C, resistors high, MIM low). Every row
+was met, so no block needed mending. The table gives the range over the
+four crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Limit
+     - Range over the crossings
+   * - Toggle capture after a CLK edge (ns)
+     - clkgen
+     - 7 to 10
+     - 7.31 to 8.23
+   * - Four-phase step spacing (ns)
+     - clkgen
+     - 1 to 2
+     - 1.14 to 1.82
+   * - Reverse charge through a stage-2 switch (%)
+     - doubler
+     - 5 or less
+     - 0.73 to 1.96
+   * - Stage-1 level-up flips missed, V1 at 1.7 to 3.8 V
+     - stage1
+     - 0
+     - 0
+   * - Stage-1 PMOS opened ahead of its plate fall (ns)
+     - stage1
+     - 0 or more
+     - 0.34 to 0.60
+   * - FB error against 2/11 of TOP (%)
+     - divider
+     - 0.5 or less
+     - 0.061 to 0.192
+   * - Comparator offset sigma, 30 samples (mV)
+     - offset
+     - 4 or less
+     - 2.26 at each crossing
+
+4. Simulation cost
 ==================
 
 The whole circuit holds about 450 MOSFETs, 268 of them in the clock

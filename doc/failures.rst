@@ -149,10 +149,39 @@ Cause
    carries the refill until the gate arrives. In regulation the same fall is
    only 2 VDD - V1 below the low level, about 0.4 V.
 
-Fix
-   Not made yet. Candidates are driving the NMOS gates from the plate phases
-   of the opposite side instead of its flying node, and a slew limit on the
-   stage-1 plates while V1 is below its resting level.
+Attempts
+   Three are recorded, each on the schematic. The row stays missed and
+   listed.
+
+   1. The first cut: transfer PMOS n-wells switched to the higher of node
+      and output, NMOS in isolated p-wells on VIN. 1.40 to 1.65 V at a
+      stage-1 NMOS drain (startup, every corner).
+   2. Each NMOS p-well selected to the lower of VIN and its flying node by
+      two cross-coupled NMOS, and the latch nodes of both stages added to
+      the probes. Stage-1 drain 0.81 V, but the newly probed stage-2 latch
+      nodes read 1.33 V (startup, slow_cold, no load).
+   3. Wider well selectors (10 um in stage 1, 4 um in stage 2), a MIM from
+      each p-well to its node (5.5 and 2 um plates), and the stage-2 latch
+      coupling split per side (5 and 3 um). In the doubler bench every
+      latch node stays within 0.14 V of its rails and the junctions read
+      0.19 and 0.26 V at slow_cold and fast_hot. The whole start-up reads
+      1.23 V at tt, 1.26 V at slow_cold without load and 1.17 V at fast_hot
+      with 10 uA, at the stage-2 latch nodes, with the stage-1 drain at 0.27
+      to 0.41 V (startup runs of their own, 2026-12-21).
+
+   A larger well coupling traded the drain junction for the source
+   junction: the rising node lifts the well over VIN before the selector to
+   VIN conducts (0.65 V at fast_hot with a 4 um plate in stage 2).
+
+Analysis
+   The stage-2 latch kick is about 0.55 V1, while the latch span VOUT - V1
+   is only a few hundred millivolts early in a start-up, so the kicked node
+   passes its rail by up to the difference. No MOS clamp conducts enough
+   below 0.4 V (a native 5 V NMOS diode passes 1 to 2 uA at 0.45 to 0.55 V,
+   against tens of microamperes of kick current). A kick that scales with
+   the span, or kicks held off until the span exceeds about 1.5 V, would
+   remove it; the second needs a DC-defined stage-2 latch first. Neither is
+   built, so the row is not claimed out of reach.
 
 4.2 Reverse charge at slow_cold
 -------------------------------
@@ -163,12 +192,15 @@ Seen
    of the project's own.
 
 Cause
-   Not traced yet. The level-up stage and the booster are both slowest at
-   slow_cold, so the likely cause is a transfer PMOS that is still on when
-   its plate starts to fall.
+   The bench metered the whole stage output port, which also feeds the
+   level-up latches and the PMOS gate drivers, about 0.15 pC a toggle
+   against a forward packet of about 1.8 pC at slow_cold.
 
 Fix
-   Not made yet.
+   The doubler takes its gate-phase and level-up supplies on ports of its
+   own (VPHASE, VDRIVE), and the bench meters each switch pair alone and
+   prints the drive charge apart. The row then read 2.26 %, 1.04 % and
+   0.59 % at slow_cold, tt and fast_hot (doubler bench, 10 uA).
 
 4.3 Partial toggle in one mismatch sample
 -----------------------------------------
@@ -179,13 +211,13 @@ Seen
    neither gate phase of stage 2 changed. The output held regulation.
 
 Cause
-   Not traced yet. The event sits about 9 ns after a CLK edge, where the
-   clock generator samples PUMP, so a decision that resolves late and a
-   partial toggle of the phase flop are the first suspects. PUMP was not
-   saved in that record.
+   Not traced in that record, which is gone. The event sits about 9 ns
+   after a CLK edge, like the phase-flop flips of 7.1 and 7.2, which a
+   long time step across the capture edge produced in the simulator.
 
 Fix
-   Not made yet.
+   Every whole-circuit deck limits the step to 0.5 ns (7.2). The case is
+   not rerun on its own.
 
 4.4 Start-up overshoot without load
 -----------------------------------
@@ -195,14 +227,16 @@ Seen
    band, over the last 2 us of the 16 us start-up record.
 
 Cause
-   Not traced yet. The divider's speed-up capacitors pass 98 % of a step at
-   once but FB then sags by about 10 % for several hundred nanoseconds, and
-   the largest packets of fast_hot land in that lag. Without load only the
-   divider drains the 100 pF.
+   The kit's res_high_po model puts half of each unit's poly capacitance to
+   substrate at either end, so every tap of the divider lags a ramp by
+   about 0.5 us, which the two lumped speed-up capacitors did not cancel.
+   FB read up to 7 % below 2/11 of VOUT after the fast rise.
 
 Fix
-   Not made yet. The locked start-up row is taken at 10 uA, where the output
-   settled at 5.526 V.
+   Each tap is balanced by a MIM to TOP, FB has eleven equal plates, and
+   the divider is drawn and extracted. The start-up peaks read 5.519 to
+   5.550 V (startup, tt at both loads, slow_cold without load, fast_hot
+   with 10 uA), held by the row startup_peak.
 
 4.5 Gate stress of the stage-1 level-up latch at restart
 --------------------------------------------------------
@@ -213,11 +247,13 @@ Seen
    the 4.5 V budget. Start-up from 0 V stays under 4.8 V.
 
 Cause
-   Not traced yet. The latch nodes take the coupled gate-phase step on top
+   Not traced. The latch nodes take the coupled gate-phase step on top
    of V1 while V1 is still low after the restart.
 
 Fix
-   Not made yet.
+   None made for this case alone. The restart deck now sets every state
+   that the cells require, and the stage-1 latch has a DC-defined state;
+   the restart figures of the CI run give the gate stress again.
 
 4.6 Regulation lost after a start-up without load at slow_cold
 --------------------------------------------------------------
@@ -233,16 +269,18 @@ Seen
    5.248 V, settling into the 2 % band of that value at 9.09 us.
 
 Cause
-   Not traced yet. An output that falls while the pump keeps toggling points
-   at a transfer PMOS conducting in the wrong phase. A capacitor-coupled
-   level-up latch that is knocked into the wrong state stays there, because
-   each later edge only pushes it further the way it already is. A
-   disturbance such as the partial toggle of 4.3 could do that.
+   The stage-1 level-up latch failed to flip. It was flipped only by two
+   capacitive kicks of at most VDD each, which stop flipping it once V1
+   passes about 1.9 VDD, and V1 drifted up through the NMOS gate dividers
+   at light load. A missed flip leaves a transfer PMOS on while its plate
+   falls, which collapses V1.
 
 Fix
-   Not made yet. A slow DC path that pulls each level-up latch toward the
-   state of its gate phase would let it recover. The case stays in the
-   pending list under a key of the project's own.
+   The stage-1 latch now has cascoded pull-downs from the gate
+   phase and its complement to VSS, a DC-defined state, and VNH2 draws
+   0.5 uA instead of 2.6 uA. The same start-up then reached 5.503 V with a
+   peak of 5.509 V (startup, slow_cold, no load, extracted comparator and
+   divider). The row startup_final holds the case at every corner.
 
 5. Layout
 =========
