@@ -319,7 +319,7 @@ four crossings.
    * - Comparator offset sigma, 30 samples (mV)
      - offset
      - 4 or less
-     - 2.26 at each crossing
+     - 2.19 to 2.31
 
 4. Simulation cost
 ==================
