@@ -436,3 +436,20 @@ Fix
    toggled only on pump requests (0.8 us, run with the extra nodes saved).
    A tighter truncation tolerance (trtol = 1) also removed the toggles, at
    2.2 times the CPU time.
+
+6.3 Repeated time stamps read as a damaged record
+-------------------------------------------------
+
+Seen
+   In the CI run of the comparator's configuration, one of 90 offset runs
+   (slow_cold, sample 2) gave no figure: the record reader stopped at a row
+   whose time, 5.8305 us, equalled the one before it.
+
+Cause
+   ngspice stepped less than the ten printed digits just after a strobe
+   breakpoint, so two rows carried the same time. The reader treated any
+   time that did not increase as damage.
+
+Fix
+   A repeated time keeps the later row. Only a time that goes back fails
+   the record, and both cases are in the tests.

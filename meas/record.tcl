@@ -72,10 +72,17 @@ proc meas::read_record {path} {
                    the header has $width"
         }
 
+        # ngspice can step less than the printed precision just after a
+        # breakpoint, so two rows may carry the same time. The later one
+        # replaces the earlier. A time that goes back is a damaged record.
         set time [lindex $line 0]
-        if {$previous ne "" && $time <= $previous} {
-            error "read_record: $path line $number: time $time does not\
-                   increase (previous $previous)"
+        if {$previous ne "" && $time < $previous} {
+            error "read_record: $path line $number: time $time goes back\
+                   (previous $previous)"
+        }
+        if {$previous ne "" && $time == $previous} {
+            set rows [lreplace $rows end end $line]
+            continue
         }
         set previous $time
         lappend rows $line

@@ -62,9 +62,14 @@ test record-2.8 {a row with an extra field fails} -body {
     meas::read_record [case garbled_long.dat]
 } -returnCodes error -match glob -result {read_record: */garbled_long.dat line 5 has 4 fields, the header has 3}
 
-test record-2.9 {time that does not increase names its line} -body {
+test record-2.9 {time that goes back names its line} -body {
     meas::read_record [case garbled_time.dat]
-} -returnCodes error -match glob -result {read_record: */garbled_time.dat line 6: time 3.0000000000e-10 does not increase (previous 3.0000000000e-10)}
+} -returnCodes error -match glob -result {read_record: */garbled_time.dat line 6: time 2.5000000000e-10 goes back (previous 3.0000000000e-10)}
+
+test record-2.10 {a repeated time keeps the later row, as ngspice writes after a breakpoint} -body {
+    set record [meas::read_record [case repeated_time.dat]]
+    list [meas::times $record] [meas::column $record v(a)] [meas::column $record v(b)]
+} -result {{0.0000000000e+00 1.0000000000e-10 2.0000000000e-10 3.0000000000e-10} {0.0000000000e+00 1.0000000000e-01 2.0000000000e-01 4.0000000000e-01} {1.8000000000e+00 1.7000000000e+00 1.6000000000e+00 1.4000000000e+00}}
 
 #---- interpolation and windows
 

@@ -275,7 +275,8 @@ garble garbled_number.dat $good 4 " 2.0000000000e-10  2.0000000000e-01  1.6O0000
 garble garbled_nan.dat    $good 3 " 1.0000000000e-10  nan               1.7000000000e+00 "
 garble garbled_short.dat  $good 5 " 3.0000000000e-10  3.0000000000e-01 "
 garble garbled_long.dat   $good 5 " 3.0000000000e-10  3.0000000000e-01  1.5000000000e+00  1.0000000000e+00 "
-garble garbled_time.dat   $good 6 " 3.0000000000e-10  4.0000000000e-01  1.4000000000e+00 "
+garble garbled_time.dat   $good 6 " 2.5000000000e-10  4.0000000000e-01  1.4000000000e+00 "
+garble repeated_time.dat  $good 6 " 3.0000000000e-10  4.0000000000e-01  1.4000000000e+00 "
 write_text no_header.dat  [join [lrange $good 1 end] \n]\n
 write_text header_only.dat [lindex $good 0]\n
 write_text empty.dat {}
