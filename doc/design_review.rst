@@ -102,8 +102,8 @@ clone of the first cut.
    * - R8
      - The CPU table left out fault reruns and drawn cells.
      - moderate
-     - Measured and restated in section 2.
-     - Section 2.
+     - Measured and restated in section 4.
+     - Section 4.
    * - R9
      - Minimum-size StrongARM devices give about 29 mV of offset sigma.
      - moderate
@@ -168,7 +168,8 @@ clean clone (section 4).
      - divider bench, row fb_error (0.5 %) of the divider's configuration:
        0.087, 0.092 and 0.071 % extracted at tt, slow_cold and fast_hot.
        Rows startup_peak (5.665 V) and startup_final (5.335 to 5.665 V) at
-       0 and 10 uA, every corner: see the CI run.
+       0 and 10 uA, every corner, CI run: peaks 5.509 to 5.550 V, final
+       means 5.499 to 5.527 V.
    * - W2
      - The regulation deck started in a resting state that the loop never
        reaches by itself: records that reached regulation from a start-up
@@ -177,8 +178,14 @@ clean clone (section 4).
      - The regulation record now starts 200 mV low at both loads (P3), so
        the loop pumps up by itself before the window opens at 1 us. The
        start-up record prints its last-2-us mean and ripple beside it.
-     - CI run: vout_v and ripple_mv of regulation against vout_final_v and
-       final_ripple_mv of startup at each corner (section 4).
+     - CI run, nominal devices, regulation against the last 2 us of
+       startup: 5.506 and 5.507 V, 25.3 and 24.2 mV (tt, 10 uA); 5.509 and
+       5.510 V, 22.9 and 22.9 mV (tt, no load); 5.504 and 5.503 V, 13.6 and
+       13.2 mV (slow_cold, no load); 5.514 and 5.513 V, 55.6 and 43.0 mV
+       (fast_hot, 10 uA). Means agree within 2 mV. The regulation ripple at
+       fast_hot reads 29 % above the start-up tail, which holds fewer
+       decisions near the trip point; the ripple row is now taken from a
+       record that reaches regulation by itself.
    * - D1
      - The stage-1 level-up latch was flipped only by two capacitive kicks
        and failed to flip once V1 passed about 1.9 VDD, which stuck the
@@ -244,7 +251,9 @@ clean clone (section 4).
      - Records start at 5.3 V, the no-load record runs 5 us, a window with
        fewer than two toggles (one whole rest interval) fails, and the
        supply current is averaged over whole toggle intervals.
-     - regulation bench, every corner and sample in the CI run.
+     - regulation bench, CI run: 2 to 27 toggles in the window over every
+       corner, load and sample, the fewest (2 to 4) without load at
+       fast_hot, where packets are largest.
    * - P4
      - The n-well selector gated by VOUT was expected to stay off while a
        flying node runs above VOUT, forward-biasing the transfer PMOS drain.
@@ -263,7 +272,9 @@ clean clone (section 4).
      - One rest-state include sets every state that the cells' headers
        require, consistent with EN at the start. The restart deck runs from
        a long pause (VOUT 3.0 V, V1 2.6 V) and a short one (5.4 V, 3.5 V).
-     - restart bench at both pauses, every corner, in the CI run.
+     - restart bench at both pauses, every corner, CI run: final means
+       5.500 to 5.517 V, gate stress at most 4.48 V (the first cut read
+       5.15 V), junctions 0.54 to 0.98 V (listed under the junction rows).
    * - W3
      - The start-up load drew 10 uA from an unpowered rail; VNH2 drew
        2.6 uA from VOUT; size comments were stale.
@@ -324,59 +335,73 @@ four crossings.
 4. Simulation cost
 ==================
 
-The whole circuit holds about 450 MOSFETs, 268 of them in the clock
-generator. A 4 us regulation record at tt took 167 s of CPU in a run of its
-own during design (about 42 s a microsecond of record). In the CI run of
-this release on a clean clone (eight cores, eight runs at a time, one
-ngspice thread each), the same record took 296 s, 74 s a microsecond, and
-the 16 us start-up record at tt with 10 uA took 954 s, 60 s a microsecond.
-That CI run took 49 minutes from start to end, 359 CPU minutes of
-simulation in all: over the 30-minute aim on eight cores, and about three
-hours on a two-core machine. The table gives each bench's share in that
-run, from the start and end of each simulation; with one thread a run and
-no more runs than cores, each run's wall time stands for its CPU time.
+The whole circuit holds about 500 MOSFETs, 268 of them in the clock
+generator. Run alone at tt, 1 us of regulation record took 55 s of CPU
+with ngspice's default solver and 44 s with KLU, and the clock generator
+alone with its loads took 19.5 s of that. The clock generator also sets
+most of the time steps (about 2,700 accepted a microsecond, whole circuit
+or clock generator alone). Device bypass cut the time by a further 25 %
+but flipped a latch (failure note 7.1), and the step limit of 0.5 ns that
+a long step made necessary (7.2) costs about 45 % more steps. Both
+decisions favour a correct record over a fast one.
+
+The CI run of this release took 74 minutes from start to end on eight
+cores and 495 CPU minutes (user time of ``.ci/run``), against an aim of 40
+minutes and 200 CPU minutes, which is not met. The table gives each
+bench's share, from the start and end of each simulation, with eight runs
+at a time. These wall times add up to 570 minutes, more than the CPU time,
+because the runs share memory bandwidth.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Configuration, bench
      - Record
      - Runs
-     - CPU per run, mean (longest)
-     - CPU in all
-   * - regulation
-     - 4 us
+     - Time per run, mean (longest)
+     - Time in all
+   * - rail, regulation
+     - 3 us at 10 uA, 5 us without load
      - 54
-     - 227 s (319 s)
-     - 205 min
-   * - startup
-     - 16 us
-     - 6
-     - 971 s (1384 s, slow_cold without load)
-     - 97 min
-   * - restart
+     - 357 s (549 s, slow_cold without load, sample 7)
+     - 321 min
+   * - rail, startup
      - 10 us
-     - 3
-     - 585 s (702 s, slow_cold)
-     - 29 min
-   * - loadstep
+     - 6
+     - 996 s (1244 s, slow_cold, 10 uA)
+     - 100 min
+   * - rail, restart
+     - 7 us
+     - 6
+     - 660 s (828 s, slow_cold from 3.0 V)
+     - 66 min
+   * - rail, loadstep
      - 5 us
      - 3
-     - 225 s (255 s)
-     - 11 min
-   * - offset
-     - 6.3 us, comparator alone
-     - 90
-     - 7 s (11 s)
-     - 11 min
-   * - doubler
-     - 1.2 us, one stage
+     - 358 s (386 s)
+     - 18 min
+   * - rail, doubler
+     - 1.2 us, stage 2 with clkgen and booster
      - 3
-     - 104 s (110 s)
-     - 5 min
+     - 277 s (283 s)
+     - 14 min
+   * - rail, offset
+     - 6.3 us, extracted comparator
+     - 90
+     - 20 s (28 s)
+     - 30 min
+   * - comparator, offset
+     - 6.3 us, extracted comparator
+     - 90
+     - 14 s (27 s)
+     - 21 min
+   * - divider, divider
+     - 4.5 us, extracted divider
+     - 3
+     - 11 s (12 s)
+     - 0.5 min
 
-In an earlier sign-off run during design, the start-up at slow_cold ran
-past the default 30-minute limit of a run under full load, so the startup
-bench allows 90 minutes and the restart bench 60. Cutting the cost is open work: the clock generator's RC delay
-lines and its 268 devices set most of the Newton iterations at every
-decision.
+Regulation is 56 % of the total, and 48 of its 54 runs are the mismatch
+samples that the vout row requires. Further cuts must come from the cost
+of a microsecond of whole-circuit record: fewer clock-generator devices
+and fewer of its internal edges per decision. They are not made yet.

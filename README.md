@@ -28,33 +28,38 @@ The circuit is hand-written SPICE on the SKY130 PDK under `$PDK_ROOT`, one block
 
 ## 2. Results
 
-The table lists the figures of the first cut against the specification. Every figure is from the schematic, at the corner named, from the sign-off run of this release (`signoff run signoff/tobdoublerail.toml`, run by `.ci/run` on a clean clone on 2026-12-20, verdict SIGNOFF OPEN). Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, resistors high, MIM low) and fast_hot (ff, 1.9 V, 85 C, resistors low, MIM high).
+The table lists the figures of this release against the specification. Each comes from the CI run of this release (`.ci/run` on a clean clone with an empty HOME, 2026-12-21, 74 minutes, verdicts SIGNOFF PASS for the comparator and the divider and SIGNOFF OPEN for the rail). Whole-rail figures simulate the clock generator, booster and doubler stages as schematics and the comparator and divider as extracted layouts (capacitance only); the comparator and divider rows of their own configurations are on the extracted layout alone. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, resistors high, MIM low) and fast_hot (ff, 1.9 V, 85 C, resistors low, MIM high). Ranges cover both loads and the 8 mismatch samples where the row has them.
 
 | Figure | Specification | tt | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Output, 10 uA, nominal devices (V) | 5.335 to 5.665 | 5.507 | 5.502 | 5.513 | regulation | met |
-| Output, 0 and 10 uA, 8 mismatch samples (V) | 5.335 to 5.665 | 5.497 to 5.599 | 5.492 to 5.552 | 5.502 to 5.545 | regulation | met |
-| Ripple, 10 uA (mV peak to peak) | 80 or less | 25.7 | 27.2 | 39.6 | regulation | met on the schematic, layout not drawn |
-| Comparator offset sigma, 30 samples (mV) | 4 or less | 2.29 | 2.22 | 2.21 | offset | met on the schematic, layout not drawn |
-| Comparator decision delay at the trip point, worst of 30 samples (ns) | | 0.98 | 2.01 | 0.64 | offset | printed |
-| Start-up, EN to 2 % band, 10 uA (us) | 10 or less | 7.77 | 7.99 | 7.62 | startup | met |
-| Largest gate stress of a 5 V device (V) | 5.5 or less | 4.80 | 4.58 | 3.69 | startup, 0 and 10 uA | met |
-| Largest drain stress of a 5 V device (V) | 10.5 or less | 4.30 | 4.38 | 3.62 | startup, 0 and 10 uA | met |
-| Highest comparator input (V) | 1.98 or less | 1.03 | 1.01 | 1.04 | startup, 0 and 10 uA | met |
-| No-load supply current (uA) | 100 or less | 48.0 | 51.5 | 79.5 | regulation | met (row at tt) |
-| Supply current at 10 uA (uA) | | 117.6 | 140.8 | 143.6 | regulation | printed |
-| Efficiency at 10 uA (%) | 35 or more (stretch) | 26.0 | 23.0 | 20.2 | regulation | missed (stretch) |
-| Load step 0 to 10 uA and back, lowest and highest (V) | 5.335 to 5.665 | 5.491, 5.533 | 5.490, 5.523 | 5.493, 5.526 | loadstep | met |
-| V1 in regulation, 10 uA (V) | | 3.11 | 3.01 | 3.21 | regulation | printed |
-| Output step per toggle, 10 uA (mV) | | 21.0 | 11.0 | 32.3 | regulation | printed |
-| Switch junction forward bias, start-up (V) | 0.4 or less (own row) | 1.50 | 1.45 | 1.65 | startup | missed |
-| Switch junction forward bias, EN restart from 3 V (V) | 0.4 or less (own row) | 1.32 | 1.38 | 1.45 | restart | missed |
-| Reverse charge per toggle, stage 2 (%) | 5 or less (own row) | 3.7 | 9.4 | 1.6 | doubler | missed at slow_cold |
+| Output, 10 uA, nominal devices (V) | 5.335 to 5.665 | 5.506 | 5.500 | 5.514 | regulation | met |
+| Output, 0 and 10 uA, 8 mismatch samples (V) | 5.335 to 5.665 | 5.492 to 5.547 | 5.487 to 5.518 | 5.500 to 5.537 | regulation | met |
+| Ripple, 10 uA, nominal (mV peak to peak) | 80 or less | 25.3 | 15.1 | 55.6 | regulation | met, extracted comparator and divider |
+| Ripple, 10 uA, 8 samples (mV) | | 24.3 to 58.7 | 14.9 to 24.9 | 33.8 to 62.2 | regulation | printed |
+| Comparator offset sigma, 30 samples (mV) | 4 or less | 2.32 | 2.30 | 2.30 | offset | met, extracted comparator |
+| Comparator decision delay at the trip point, worst of 30 samples (ns) | | 2.92 | 4.91 | 1.86 | offset | printed, extracted comparator |
+| Start-up, EN to 2 % band, 10 uA (us) | 10 or less | 2.62 | 3.75 | 2.07 | startup | met |
+| Start-up final mean, 0 and 10 uA (V) | 5.335 to 5.665 (own row) | 5.507 to 5.510 | 5.499 to 5.503 | 5.513 to 5.527 | startup | met |
+| Start-up peak after enable, 0 and 10 uA (V) | 5.665 or less (own row) | 5.528 | 5.509 | 5.550 | startup | met |
+| Largest gate stress of a 5 V device (V) | 5.5 or less | 3.45 | 3.46 | 3.58 | startup, 0 and 10 uA | met |
+| Largest drain stress of a 5 V device (V) | 10.5 or less | 4.50 | 4.52 | 4.56 | startup, 0 and 10 uA | met |
+| Highest comparator input (V) | 1.98 or less | 1.004 | 1.002 | 1.009 | startup, 0 and 10 uA | met |
+| No-load supply current, nominal (uA) | 100 or less | 48.0 | 47.7 | 79.1 | regulation | met (row at tt) |
+| Supply current at 10 uA, nominal (uA) | | 125.3 | 161.2 | 146.0 | regulation | printed |
+| Efficiency at 10 uA (%) | 35 or more (stretch) | 24.4 | 20.1 | 19.9 | regulation | missed (stretch) |
+| Load step 0 to 10 uA and back, lowest and highest (V) | 5.335 to 5.665 | 5.491, 5.519 | 5.491, 5.511 | 5.492, 5.529 | loadstep | met |
+| V1 in regulation, 10 uA (V) | | 3.13 | 3.03 | 3.22 | regulation | printed |
+| Output step per toggle, 10 uA (mV) | | 19.0 | 8.2 | 30.0 | regulation | printed |
+| Reverse charge per toggle, stage 2 (%) | 5 or less (own row) | 1.04 | 2.27 | 0.59 | doubler | met |
+| Switch junction forward bias, start-up (V) | 0.4 or less (own row) | 1.23 | 1.26 | 1.17 | startup | missed, listed |
+| Switch junction forward bias, restart from 3.0 and 5.4 V (V) | 0.4 or less (own row) | 0.98, 0.61 | 0.92, 0.54 | 0.97, 0.65 | restart | missed, listed |
+| Gate stress through a restart, from 3.0 and 5.4 V (V) | 5.5 or less | 4.40, 3.77 | 4.22, 3.75 | 4.48, 3.88 | restart | printed |
+| FB error against 2/11 of TOP after a start-up staircase (%) | 0.5 or less (own row) | 0.087 | 0.092 | 0.071 | divider | met, extracted divider |
 | Model against transistors, mean and ripple | 1 % and 25 % | | | | model | not built |
 
-Rows not met stand in `signoff/pending` with their reasons, and CI prints that list. The start-up bench is allowed 90 minutes a run and the restart bench 60, because the slow_cold start-up ran past the default 30-minute limit in an earlier sign-off run with every core busy; in this run it took 23 minutes.
+The drawn cells have these areas, from the same run: comparator 2,989 um² and divider 36,840 um². The planted comparator fault (one gate of the input quad wired to INN) is caught by LVS.
 
-One failure is outside every row and must be read with the table: after a start-up without load at slow_cold, the output overshot to 5.80 V and then fell to 5.25 V and stayed there with FB below VREF (startup bench, slow_cold, no load). The pump had lost the phase of a level-up stage. `doc/failures.rst` describes it, and the pending list carries it.
+Rows not met stand in `signoff/pending` with their reasons, and CI prints that list. The junction rows are missed at the stage-2 level-up latch nodes, which the gate-phase kick drives past their rails while VOUT - V1 is still small, early in a start-up and after a long pause. `doc/failures.rst` records three attempts on them. The stage-2 latch is still set only by its kicks, and a stage-2 transfer ends about 1.5 ns after the next strobe at slow_cold and fast_hot; both are listed.
 
 ## 3. Ports
 
