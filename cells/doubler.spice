@@ -6,8 +6,8 @@
 * 12.37 aF/um2 of area and 40.99 aF/um of edge.
 * VPHASE must be tied to VIN and VDRIVE to VOUT. They are separate ports so
 * that a bench can meter the switches apart from the gate drive.
-* A bench must .ic the level-up latches (lua, lub, luab, lubb) and the NMOS
-* gates (gna, gnb) for a defined start.
+* A bench must .ic the level-up latches (lua, lub, luab, lubb), the NMOS
+* gates (gna, gnb) and the NMOS p-wells (pwa, pwb) for a defined start.
 .subckt doubler VIN VOUT VLO VNH CKA CKB GA GB VPHASE VDRIVE VSS
 + cside=89.3 cup=4 cupb=4 wn=20 wp=40 wsel=2 cwell=4
 
@@ -144,8 +144,8 @@ xmkb10 sb   gbb  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 a
 
 *---- transfer gate drivers
 * One inverter from the kicked latch node, so GA high puts pga at VLO one
-* gate delay after the kick. The 8 um PMOS gives about a 0.5 ns edge into
-* the stage-1 transfer gate.
+* gate delay after the kick. Sized 12/3 um for the 40 um stage-1 transfer
+* gate.
 xmda1  pga  lua  VDRIVE VDRIVE sky130_fd_pr__pfet_g5v0d10v5  w=12 l=0.5  ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmda2  pga  lua  VLO  VLO  sky130_fd_pr__nfet_g5v0d10v5  w=3    l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
 

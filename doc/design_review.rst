@@ -401,6 +401,9 @@ because the runs share memory bandwidth.
      - 11 s (12 s)
      - 0.5 min
 
+On the same clone, ``make regulation`` (tt, nominal devices, both loads)
+exited 0 after 5.5 minutes.
+
 Regulation is 56 % of the total, and 48 of its 54 runs are the mismatch
 samples that the vout row requires. Further cuts must come from the cost
 of a microsecond of whole-circuit record: fewer clock-generator devices

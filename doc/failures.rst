@@ -3,7 +3,8 @@ tobdoublerail design failures
 =====================================
 
 Each entry gives the failure as it was seen, its cause and the fix. Figures
-are schematic figures from the run named in the entry.
+are schematic figures from the run named in the entry unless the entry
+calls them extracted.
 
 1. Pump
 =======
@@ -44,6 +45,85 @@ Fix
    C1 = 16 pF and C2 = 4 pF (Cp = 2.0 pF, the top of the allowed range), and a
    0.1 pF level-up coupling capacitor in stage 2 in place of 0.2 pF. The same
    run then settled at 6.34 V at tt with 10 uA.
+
+1.3 Stage-1 latch held by the clamped pull-down alone
+-----------------------------------------------------
+
+Seen
+   With only the pull-down to VSS behind a PMOS clamp on VLO, the stage-1
+   level-up latch stuck with lua near 1.8 V (stage1 bench, slow_cold).
+
+Cause
+   The clamp stops the node at VLO plus the body-affected PMOS threshold,
+   and the cross-coupled latch NMOS then holds the other node.
+
+Fix
+   A second cascoded pull-down ends in a switch to VLO, which is VSS in
+   stage 1, so the stage-1 latch has a DC-defined state. The same limit
+   leaves stage 2 set by its kicks alone (listed in the open items).
+
+1.4 Both n-well selectors conducting in the dead time
+-----------------------------------------------------
+
+Seen
+   With each n-well selector gated by the opposite flying node, the doubler
+   bench read 32 % reverse charge at slow_cold.
+
+Cause
+   In the dead time both flying nodes are low, so both selectors conduct
+   and VOUT discharges through the wells into the falling node.
+
+Fix
+   The selectors are gated by VOUT again. No node ran above its well in
+   regulation (doubler bench, slow_cold and fast_hot).
+
+1.5 Reverse charge read through integration ringing
+---------------------------------------------------
+
+Seen
+   With the NMOS port metered directly, the doubler bench read 10 % reverse
+   charge through the NMOS pair.
+
+Cause
+   Trapezoidal integration rang step to step in the device-capacitance
+   currents of the metered port.
+
+Fix
+   The doubler bench integrates with Gear. The figure then read 1.29 % at
+   slow_cold.
+
+1.6 Complement latch node kicked past its rail
+----------------------------------------------
+
+Seen
+   In the doubler bench at fast_hot, luab was kicked 0.61 V past V1 at every
+   toggle.
+
+Cause
+   The complement node carries no driver load, so the same coupling gives
+   it a larger kick than the driven node.
+
+Fix
+   The complement side has its own coupling, 3 um against 5 um in stage 2.
+   Every latch node then stayed within 0.14 V of its rails at slow_cold
+   and fast_hot.
+
+1.7 Well coupling forward-biasing the source junction
+-----------------------------------------------------
+
+Seen
+   With a 4 um MIM from each stage-2 p-well to its flying node, the
+   doubler bench read 0.65 V at a switch source at fast_hot, and an 8 um
+   plate in stage 1 read 0.70 V (stage1 bench, fast_hot).
+
+Cause
+   A rising node lifts its well over VIN before the selector to VIN
+   conducts.
+
+Fix
+   Smaller plates with wider selectors (2 um and 4 um in stage 2, 5.5 um
+   and 10 um in stage 1), which balance the drain and source junctions.
+   The start-up case stays open under 4.1.
 
 2. Comparator
 =============
@@ -353,6 +433,32 @@ Fix
    decision delay is 2.70, 4.60 and 1.76 ns at tt, slow_cold and fast_hot
    (offset bench, worst of 30 samples).
 
+5.5 Divider step ratio moving with the corners
+----------------------------------------------
+
+Seen
+   With a small plate from FB to TOP and a large one from FB to VSS, the
+   divider bench read 0.25 % FB error at slow_cold and fast_hot
+   (schematic).
+
+Cause
+   The kit's MIM edge bias changes plates of different sizes by different
+   amounts, so the capacitive ratio left 2/11 at the corners.
+
+Fix
+   Eleven identical 25 um plates, two to TOP and nine to VSS. The error
+   then read 0.071 to 0.092 % on the extracted divider.
+
+5.6 MIM spacing to the TOP wire
+-------------------------------
+
+Seen
+   Magic's DRC of the divider failed capm.11: the TOP wire ran 1.2 um from
+   plates on VSS, where 1.34 um is required.
+
+Fix
+   A 1.7 um gap between the plate column and the TOP wire.
+
 6. Measurements
 ===============
 
@@ -392,6 +498,23 @@ Fix
    3 us. A record with fewer than two toggles after the first microsecond
    fails, and the supply current is averaged from the first to the last
    toggle of the window, over whole toggle intervals.
+
+6.3 Repeated time stamps read as a damaged record
+-------------------------------------------------
+
+Seen
+   In the CI run of the comparator's configuration, one of 90 offset runs
+   (slow_cold, sample 2) gave no figure: the record reader stopped at a row
+   whose time, 5.8305 us, equalled the one before it.
+
+Cause
+   ngspice stepped less than the ten printed digits just after a strobe
+   breakpoint, so two rows carried the same time. The reader treated any
+   time that did not increase as damage.
+
+Fix
+   A repeated time keeps the later row. Only a time that goes back fails
+   the record, and both cases are in the tests.
 
 7. Simulation
 =============
@@ -436,20 +559,3 @@ Fix
    toggled only on pump requests (0.8 us, run with the extra nodes saved).
    A tighter truncation tolerance (trtol = 1) also removed the toggles, at
    2.2 times the CPU time.
-
-6.3 Repeated time stamps read as a damaged record
--------------------------------------------------
-
-Seen
-   In the CI run of the comparator's configuration, one of 90 offset runs
-   (slow_cold, sample 2) gave no figure: the record reader stopped at a row
-   whose time, 5.8305 us, equalled the one before it.
-
-Cause
-   ngspice stepped less than the ten printed digits just after a strobe
-   breakpoint, so two rows carried the same time. The reader treated any
-   time that did not increase as damage.
-
-Fix
-   A repeated time keeps the later row. Only a time that goes back fails
-   the record, and both cases are in the tests.
