@@ -96,18 +96,23 @@ write_record ripple.dat {time v(vout) v(xstage1.fa)} $rows
 
 #---- settling
 
-# EN at 0.5 us, then 5.5 V (1 - exp(-t/1 us)) with a 40 mV, 250 ns sine.
-set rows {}
-foreach t [timeline {0 0.5e-6 10e-6} 2e-9 8e-9] {
-    if {$t <= 0.5e-6} {
-        set value 0.0
-    } else {
-        set x [expr {$t - 0.5e-6}]
-        set value [expr {5.5 * (1 - exp(-$x / 1e-6)) + 0.04 * sin(2 * acos(-1) * $x / $period)}]
+# EN at 0.5 us, then final (1 - exp(-t/1 us)) with a 40 mV, 250 ns sine.
+proc startup {name final} {
+    global period
+    set rows {}
+    foreach t [timeline {0 0.5e-6 10e-6} 2e-9 8e-9] {
+        if {$t <= 0.5e-6} {
+            set value 0.0
+        } else {
+            set x [expr {$t - 0.5e-6}]
+            set value [expr {$final * (1 - exp(-$x / 1e-6)) + 0.04 * sin(2 * acos(-1) * $x / $period)}]
+        }
+        lappend rows [list $t $value]
     }
-    lappend rows [list $t $value]
+    write_record $name {time v(vout)} $rows
 }
-write_record settle.dat {time v(vout)} $rows
+
+startup settle.dat 5.5
 
 #---- comparator ramps
 
@@ -347,14 +352,4 @@ write_record steps.dat {time v(vout)} $rows
 
 # The settling record's start-up balancing at 4.5 V, where a weak pump meets
 # its load. Written last, so the records above keep their random steps.
-set rows {}
-foreach t [timeline {0 0.5e-6 10e-6} 2e-9 8e-9] {
-    if {$t <= 0.5e-6} {
-        set value 0.0
-    } else {
-        set x [expr {$t - 0.5e-6}]
-        set value [expr {4.5 * (1 - exp(-$x / 1e-6)) + 0.04 * sin(2 * acos(-1) * $x / $period)}]
-    }
-    lappend rows [list $t $value]
-}
-write_record stalled.dat {time v(vout)} $rows
+startup stalled.dat 4.5
