@@ -8,12 +8,15 @@ comparator offset and decision delay on a slow differential ramp
 vdd    vdd    0       {vdd}
 
 *---- inputs
-* The difference is split evenly about 1.000 V. It moves 20 mV/us, 0.5 mV a
-* decision, and the pins see it through the divider tap and VREF impedances.
-vinp   src_p  0       pwl(0 0.985 0.25u 0.985 3.25u 1.015 6.25u 0.985)
+* A search ramp of 2 mV a decision finds the trip point, and a slow ramp
+* about it, 20 mV/us or 0.5 mV a decision, gives the offset. Both move INN
+* alone, so the 650k source on INP adds no lag. INP is set before the slow
+* ramp to hold the common mode at 1.000 V at the trip point.
+* search ramp from -30 mV to +30 mV
+vinp   src_p  0       dc 1.0
 rinp   src_p  inp     650k
 cinp   inp    0       0.55p
-vinn   src_n  0       pwl(0 1.015 0.25u 1.015 3.25u 0.985 6.25u 1.015)
+vinn   src_n  0       pwl(0 1.030 50n 1.030 800n 0.970)
 rinn   src_n  inn     10k
 cinn   inn    0       1p
 
@@ -32,14 +35,40 @@ cwpump pump   0       20f
 *---- latch start, PUMP high as the first decision will leave it
 .ic v(xdut.q)={vdd} v(xdut.qb)=0
 
-* A tight reltol is needed because at the default, integration error flips
-* decisions within a few millivolts of the trip point.
+* reltol stays at 1e-4 for the decision delay. At the default the delay
+* near the trip point read about 0.1 ns short (extracted comparator, tt,
+* three samples), though the offsets moved by only 0.01 mV.
 .option reltol=1e-4
 
 .control
 set num_threads=1
 save v(inp) v(inn) v(strobe) v(pump) i(vdd)
-tran 1n 6.3u
+
+*---- search
+* The search stops once PUMP has fallen. Without a fall the trip time stays
+* at the end of the search ramp, and a trip above the slow ramp then leaves
+* a record without a trip, which fails.
+stop when v(pump) < 0.3
+tran 1n 0.825u
+delete all
+let half = vecmax(v(strobe)) / 2
+let vdiff = v(inp) - v(inn)
+let search_time = 0.825u
+meas tran search_time  when v(pump)=$&half fall=1
+meas tran search_vdiff find vdiff at=$&search_time
+
+*---- slow ramp about the search result
+* The centre is half a search step below the search trip. The measurement
+* starts the up ramp at the record's lowest point, so the ramp ends 0.5 mV
+* above its start.
+let center   = search_vdiff - 1e-3
+let inp_dc   = 1 + center / 2
+let inn_low  = 1 - center / 2 - 3.5e-3
+let inn_high = 1 - center / 2 + 3.5e-3
+let inn_end  = 1 - center / 2 + 3.0e-3
+alter vinp dc = $&inp_dc
+alter @vinn[pwl] = [ 0 $&inn_high 50n $&inn_high 400n $&inn_low 725n $&inn_end ]
+tran 1n 0.75u
 
 *---- record
 let vdiff = v(inp) - v(inn)
@@ -64,7 +93,7 @@ echo "offset_ngspice_mv = $&offset_ngspice_mv"
 echo "delay_ngspice_ns = $&delay_ngspice_ns"
 
 *---- supply current
-meas tran idd_average avg i(vdd) from=0.25u to=6.25u
+meas tran idd_average avg i(vdd) from=50n to=725n
 let idd_ua = -1e6 * idd_average
 echo "idd_ua = $&idd_ua"
 .endc
