@@ -31,7 +31,7 @@ save v(vout) v(en) v(xdut.fb) v(vref)
 .include stress_save.inc
 * Steps are held under 0.5 ns: a longer step across a clock-generator edge
 * converged on the wrong state of its phase flop.
-tran 1n 7u 0 0.5n
+tran 1n 6u 0 0.5n
 
 set wr_singlescale
 set wr_vecnames

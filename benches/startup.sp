@@ -1,6 +1,6 @@
 tobdoublerail start-up from 0 V
 *------------------------------------------------------------------------------
-* startup.sp  enable at 0.5 us, 10 us of record, stress maxima
+* startup.sp  enable at 0.5 us, 8 us of record, stress maxima
 *------------------------------------------------------------------------------
 .include ../cells/clkgen.spice
 .include ../cells/booster.spice
@@ -24,8 +24,10 @@ set num_threads=1
 save v(vout) v(en) v(xdut.fb) v(vref)
 .include stress_save.inc
 * Steps are held under 0.5 ns: a longer step across a clock-generator edge
-* converged on the wrong state of its phase flop.
-tran 1n 10u 0 0.5n uic
+* converged on the wrong state of its phase flop. The slowest start-up, at
+* slow_cold, settles about 4 us after enable, so 8 us leaves the 2 us of
+* final window and several rest intervals without load.
+tran 1n 8u 0 0.5n uic
 
 set wr_singlescale
 set wr_vecnames

@@ -39,6 +39,15 @@ if {[llength $toggles] < 2} {
            the 2 that the window needs" [llength $toggles] $from $to]
 }
 
+#---- requests
+# The phase may move only on a pump request. A toggle with PUMP low means
+# the phase flop changed state by itself, and no figure of the record holds.
+set unrequested [meas::unrequested $times [column v(xdut.pa)] [column v(xdut.pump)] [expr {$vdd / 2}]]
+puts "unrequested_toggles = [llength $unrequested]"
+if {[llength $unrequested] > 0} {
+    error "post_regulation: toggles without a pump request at [join $unrequested {, }] s"
+}
+
 #---- output
 set vout [column v(vout)]
 set vout_v    [meas::mean $times $vout $from $to]

@@ -94,6 +94,18 @@ proc meas::crossings {times values threshold {direction either}} {
     return $result
 }
 
+# Crossings of phase, either way, at which request lies under threshold:
+# toggles that no request asked for.
+proc meas::unrequested {times phase request threshold} {
+    set found {}
+    foreach time [meas::crossings $times $phase $threshold] {
+        if {[meas::value_at $times $request $time] < $threshold} {
+            lappend found $time
+        }
+    }
+    return $found
+}
+
 # Pairs {time edge} between sample indices first and last.
 proc meas::crossing_events {times values threshold first last} {
     set events {}

@@ -153,4 +153,23 @@ test waveform-4.5 {a window past the record fails} -body {
     meas::largest_dip $times $vout {390e-9} 20e-9
 } -returnCodes error -match glob -result {window: * runs outside the record *}
 
+#---- pump requests
+
+set record  [meas::read_record [case requests.dat]]
+set times   [meas::times $record]
+set phase   [meas::column $record v(xdut.pa)]
+set request [meas::column $record v(xdut.pump)]
+
+test waveform-5.1 {the toggle at 100 ns has no request} -body {
+    meas::unrequested $times $phase $request 0.9
+} -match within -result {100e-9 0.2e-9}
+
+test waveform-5.2 {a request held high covers every toggle} -body {
+    meas::unrequested $times $phase [lrepeat [llength $times] 1.8] 0.9
+} -result {}
+
+test waveform-5.3 {a request held low leaves all three toggles} -body {
+    llength [meas::unrequested $times $phase [lrepeat [llength $times] 0.0] 0.9]
+} -result 3
+
 cleanupTests

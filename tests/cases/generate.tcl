@@ -353,3 +353,16 @@ write_record steps.dat {time v(vout)} $rows
 # The settling record's start-up balancing at 4.5 V, where a weak pump meets
 # its load. Written last, so the records above keep their random steps.
 startup stalled.dat 4.5
+
+#---- pump requests
+
+# PA toggles at 20, 100 and 160 ns. PUMP is high from 5 to 60 ns and from
+# 140 to 200 ns, so the toggle at 100 ns has no request.
+set phase   {0 0 19.9e-9 0 20.1e-9 1.8 99.9e-9 1.8 100.1e-9 0 159.9e-9 0 160.1e-9 1.8 200e-9 1.8}
+set request {0 0 4.9e-9 0 5.1e-9 1.8 59.9e-9 1.8 60.1e-9 0 139.9e-9 0 140.1e-9 1.8 200e-9 1.8}
+set breakpoints [lsort -real -unique [concat [lmap {t v} $phase {set t}] [lmap {t v} $request {set t}]]]
+set rows {}
+foreach t [timeline $breakpoints 0.5e-9 2e-9] {
+    lappend rows [list $t [pwl $phase $t] [pwl $request $t]]
+}
+write_record requests.dat {time v(xdut.pa) v(xdut.pump)} $rows
