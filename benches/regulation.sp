@@ -12,9 +12,11 @@ tobdoublerail regulation reached from 5.3 V
 .param iload = 10u
 
 *---- record length
-* Without load a toggle comes only every 1 to 1.5 us, so that record runs
-* 5 us to hold several rest intervals after the first microsecond.
-.csparam tstop = {iload > 0 ? 3u : 5u}
+* Without load a toggle comes only every 1 to 2 us, so that record runs
+* 5 us to hold several rest intervals after the first microsecond. With
+* load, a mismatch sample gives only the mean output, which 1 us of about
+* 20 toggles settles, and the nominal record keeps 2 us for the ripple.
+.csparam tstop = {iload > 0 ? (MC_MM_SWITCH > 0 ? 2u : 3u) : 5u}
 
 *---- stimulus, EN high throughout
 .param vdd_start = {vdd} en_start = {vdd} en_time = 1u

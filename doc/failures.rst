@@ -559,3 +559,32 @@ Fix
    toggled only on pump requests (0.8 us, run with the extra nodes saved).
    A tighter truncation tolerance (trtol = 1) also removed the toggles, at
    2.2 times the CPU time.
+
+7.3 Toggles without a pump request under a looser truncation tolerance
+-----------------------------------------------------------------------
+
+Seen
+   To cut CPU time, the regulation record at fast_hot without load (5 us,
+   nominal, signoff's ngspice settings) was run again with looser step
+   control and PUMP saved. With trtol = 15 it ran in 0.76 of the time,
+   but the phase moved three times with PUMP low (0.64, 1.99 and 2.09 us)
+   and the mean output read 5.542 V against 5.514 V. Device bypass on top
+   gave five such toggles. With trtol = 15, a smaller charge tolerance
+   (chgtol = 1e-15 or 1e-16) left one each, and chgtol = 1e-16 without
+   the 0.5 ns step limit left three.
+   The default tolerances gave none in the same record, with figures equal
+   to the CI run. The option newtrunc changed nothing in this build.
+
+Cause
+   At each CLK edge the capture clock switches completely inside one
+   0.5 ns step. The latch nodes of the phase flop hold a few femtofarads,
+   well under the charge tolerance, so a step in which they jump to the
+   other state passes the truncation check once trtol is raised. Saved
+   over 0.63 to 0.64 us, the master and slave nodes went to mid-rail in
+   the step that held the capture edge and resolved the other way.
+
+Fix
+   The sign-off keeps ngspice's default truncation and charge tolerances
+   and no bypass. The regulation measurement now fails any record in which
+   the phase moves without a pump request, so a flop that flips in a
+   later run cannot pass unseen.

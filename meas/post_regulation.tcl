@@ -17,14 +17,14 @@ proc column {name} {
 # pumps up to regulation, is left out of every figure.
 set from 1e-6
 set to   [lindex $times end]
-if {$to < 3e-6} {
-    error "post_regulation: the record stops at $to s, short of 3 us"
+if {$to < 2e-6} {
+    error "post_regulation: the record stops at $to s, short of 2 us"
 }
 
 #---- toggles
 # A toggle is any edge of the stage-1 plate phase PA. Without load the
 # dividers drain about 21 mV a microsecond against packets of 11 to 31 mV,
-# so the 4 us window holds three to eight toggles. It must hold at least
+# so the 4 us window holds two to nine toggles. It must hold at least
 # two, one whole rest interval, or the figures would stand on a pump that
 # never ran.
 set toggles {}
