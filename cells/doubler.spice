@@ -112,35 +112,55 @@ xmlb4  lubb lub  VLO  VLO  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=4    ad=0.15 a
 *---- latch pull-downs
 * Two cascoded pull-downs act on each latch node, both on VIN cascodes that
 * keep every switch drain under VIN. The first ends in a switch to VLO, so
-* it pulls the node to VSS in stage 1, where it holds the latch state at
-* DC, and never conducts in stage 2. The second ends in a switch to VSS
-* behind a PMOS clamp on VLO and stops the node near VLO + 1.4 V in stage
-* 2. That alone does not flip the stage-2 latch against its cross-coupled
-* NMOS, so stage 2 still needs the kick. Each clamp sits in its own n-well
-* on the latch node.
+* it pulls the node to VSS in stage 1 and never conducts in stage 2. The
+* second ends in a switch to VSS behind a PMOS clamp whose gate sits one
+* replica drop below VLO, so it pulls the node to VLO and no lower. The
+* first holds the latch state at DC in stage 1, the second in stage 2.
+* Each clamp sits in its own n-well on the latch node. The clamp on the
+* kicked node (3 um) must beat the 1 um latch PMOS at DC yet load the kick
+* little, so it is short. The pull-down of the kicked node also passes a
+* PMOS on the gate phase itself, which cuts it off as the phase rises,
+* ahead of the complement, so that it never drains the upward kick. That
+* PMOS is 10 um wide because its source sits at the cascode source, only
+* about 1.6 V at slow_cold.
 xmka1  luab VIN  nab  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmka2  nab  GA   VLO  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmka3  luab VLO  cab  luab sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmka3  luab clamp cab luab sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmka4  cab  VIN  sab  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmka5  sab  GA   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 xmka6  lua  VIN  na   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=6    l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmka7  na   gab  VLO  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=6    l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmka8  lua  VLO  ca   lua  sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmka9  ca   VIN  sa   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmka10 sa   gab  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmka8  lua  clamp ca  lua  sky130_fd_pr__pfet_g5v0d10v5  w=3    l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmka9  ca   VIN  sa   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmka10 ta   gab  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmka11 ta   GA   sa   sa   sky130_fd_pr__pfet_g5v0d10v5  w=10   l=0.5  ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 xmkb1  lubb VIN  nbb  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmkb2  nbb  GB   VLO  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmkb3  lubb VLO  cbb  lubb sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmkb3  lubb clamp cbb lubb sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmkb4  cbb  VIN  sbb  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmkb5  sbb  GB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 xmkb6  lub  VIN  nb   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=6    l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmkb7  nb   gbb  VLO  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=6    l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmkb8  lub  VLO  cb   lub  sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmkb9  cb   VIN  sb   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmkb10 sb   gbb  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmkb8  lub  clamp cb  lub  sky130_fd_pr__pfet_g5v0d10v5  w=3    l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmkb9  cb   VIN  sb   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkb10 tb   gbb  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkb11 tb   GB   sb   sb   sky130_fd_pr__pfet_g5v0d10v5  w=10   l=0.5  ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+*---- clamp level
+* A replica of the clamps, diode-connected in its own n-well on VLO, over
+* two long NMOS diodes to VSS. A clamp that holds its node at VLO carries
+* the replica's current density, raised about fourfold by its larger
+* drain voltage, so the replica is made wide. In stage 1, where VLO = VSS,
+* the clamp level rests at VSS and nothing flows. The 0.1 pF MIM holds
+* the level against the charge that the clamp gates take at each kick.
+xmcr1  clamp clamp VLO  VLO  sky130_fd_pr__pfet_g5v0d10v5  w=16   l=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmcr2  clamp clamp sink VSS  sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=20   ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmcr3  sink sink  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=20   ad=0.12 as=0.12 pd=1.42 ps=1.42
+xccr   clamp VLO  sky130_fd_pr__cap_mim_m3_1  w=7 l=7
+cpccr  VLO  VSS  {7*7*12.37e-18 + 4*7*40.99e-18}
 
 *---- transfer gate drivers
 * One inverter from the kicked latch node, so GA high puts pga at VLO one

@@ -40,24 +40,29 @@ set stress_probes {
     {doubler      xmlb4  lubb  lub   vlo   }
     {doubler      xmka1  luab  vin   nab   }
     {doubler      xmka2  nab   ga    vlo   }
-    {doubler      xmka3  luab  vlo   cab   }
+    {doubler      xmka3  luab  clamp cab   }
     {doubler      xmka4  cab   vin   sab   }
     {doubler      xmka5  sab   ga    vss   }
     {doubler      xmka6  lua   vin   na    }
     {doubler      xmka7  na    gab   vlo   }
-    {doubler      xmka8  lua   vlo   ca    }
+    {doubler      xmka8  lua   clamp ca    }
     {doubler      xmka9  ca    vin   sa    }
-    {doubler      xmka10 sa    gab   vss   }
+    {doubler      xmka10 ta    gab   vss   }
+    {doubler      xmka11 ta    ga    sa    }
     {doubler      xmkb1  lubb  vin   nbb   }
     {doubler      xmkb2  nbb   gb    vlo   }
-    {doubler      xmkb3  lubb  vlo   cbb   }
+    {doubler      xmkb3  lubb  clamp cbb   }
     {doubler      xmkb4  cbb   vin   sbb   }
     {doubler      xmkb5  sbb   gb    vss   }
     {doubler      xmkb6  lub   vin   nb    }
     {doubler      xmkb7  nb    gbb   vlo   }
-    {doubler      xmkb8  lub   vlo   cb    }
+    {doubler      xmkb8  lub   clamp cb    }
     {doubler      xmkb9  cb    vin   sb    }
-    {doubler      xmkb10 sb    gbb   vss   }
+    {doubler      xmkb10 tb    gbb   vss   }
+    {doubler      xmkb11 tb    gb    sb    }
+    {doubler      xmcr1  clamp clamp vlo   }
+    {doubler      xmcr2  clamp clamp sink  }
+    {doubler      xmcr3  sink  sink  vss   }
     {doubler      xmda1  pga   lua   vdrive}
     {doubler      xmda2  pga   lua   vlo   }
     {doubler      xmdb1  pgb   lub   vdrive}
