@@ -29,7 +29,7 @@ cgb    gb    0     15f
 *---- stage under test
 * vmout meters the transfer switches alone.
 xstage vdd sout 0 vnh1 cka1 ckb1 ga1 gb1 vdd v1 0  doubler
-+      cside=89.3 cup=6 cupb=6 wn=20 wp=40 wsel=10 cwell=5.5
++      cside=89.3 cup=6 cupb=6 wn=20 wp=40 wsel=10 cwell=5.5 kclamp=0.2
 
 *---- NMOS gate level as in the top cell
 xrht   v1    vnh1  0  sky130_fd_pr__res_high_po  w=0.35 l=820

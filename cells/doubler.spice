@@ -9,7 +9,7 @@
 * A bench must .ic the level-up latches (lua, lub, luab, lubb), the NMOS
 * gates (gna, gnb) and the NMOS p-wells (pwa, pwb) for a defined start.
 .subckt doubler VIN VOUT VLO VNH CKA CKB GA GB VPHASE VDRIVE VSS
-+ cside=89.3 cup=4 cupb=4 wn=20 wp=40 wsel=2 cwell=4
++ cside=89.3 cup=4 cupb=4 wn=20 wp=40 wsel=2 cwell=4 kclamp=1
 
 *---- flying capacitors
 xca    fa   CKA  sky130_fd_pr__cap_mim_m3_1  w={cside} l={cside}
@@ -122,7 +122,7 @@ xmlb4  lubb lub  VLO  VLO  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=4    ad=0.15 a
 * PMOS on the gate phase itself, which cuts it off as the phase rises,
 * ahead of the complement, so that it never drains the upward kick. That
 * PMOS is 10 um wide because its source sits at the cascode source, only
-* about 1.6 V at slow_cold.
+* about 1.6 V at slow_cold. kclamp scales that path.
 xmka1  luab VIN  nab  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmka2  nab  GA   VLO  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmka3  luab clamp cab luab sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -131,10 +131,10 @@ xmka5  sab  GA   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 a
 
 xmka6  lua  VIN  na   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=6    l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmka7  na   gab  VLO  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=6    l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmka8  lua  clamp ca  lua  sky130_fd_pr__pfet_g5v0d10v5  w=3    l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmka9  ca   VIN  sa   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmka10 ta   gab  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmka11 ta   GA   sa   sa   sky130_fd_pr__pfet_g5v0d10v5  w=10   l=0.5  ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmka8  lua  clamp ca  lua  sky130_fd_pr__pfet_g5v0d10v5  w={3*kclamp}  l=0.5 ad={0.87*kclamp} as={0.87*kclamp} pd={6*kclamp+0.58} ps={6*kclamp+0.58}
+xmka9  ca   VIN  sa   VSS  sky130_fd_pr__nfet_g5v0d10v5  w={4*kclamp}  l=0.5 ad={1.16*kclamp} as={1.16*kclamp} pd={8*kclamp+0.58} ps={8*kclamp+0.58}
+xmka10 ta   gab  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w={4*kclamp}  l=0.5 ad={1.16*kclamp} as={1.16*kclamp} pd={8*kclamp+0.58} ps={8*kclamp+0.58}
+xmka11 ta   GA   sa   sa   sky130_fd_pr__pfet_g5v0d10v5  w={10*kclamp} l=0.5 ad={2.9*kclamp} as={2.9*kclamp} pd={20*kclamp+0.58} ps={20*kclamp+0.58}
 
 xmkb1  lubb VIN  nbb  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmkb2  nbb  GB   VLO  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -144,10 +144,10 @@ xmkb5  sbb  GB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58 a
 
 xmkb6  lub  VIN  nb   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=6    l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmkb7  nb   gbb  VLO  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=6    l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmkb8  lub  clamp cb  lub  sky130_fd_pr__pfet_g5v0d10v5  w=3    l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmkb9  cb   VIN  sb   VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmkb10 tb   gbb  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmkb11 tb   GB   sb   sb   sky130_fd_pr__pfet_g5v0d10v5  w=10   l=0.5  ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmkb8  lub  clamp cb  lub  sky130_fd_pr__pfet_g5v0d10v5  w={3*kclamp}  l=0.5 ad={0.87*kclamp} as={0.87*kclamp} pd={6*kclamp+0.58} ps={6*kclamp+0.58}
+xmkb9  cb   VIN  sb   VSS  sky130_fd_pr__nfet_g5v0d10v5  w={4*kclamp}  l=0.5 ad={1.16*kclamp} as={1.16*kclamp} pd={8*kclamp+0.58} ps={8*kclamp+0.58}
+xmkb10 tb   gbb  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w={4*kclamp}  l=0.5 ad={1.16*kclamp} as={1.16*kclamp} pd={8*kclamp+0.58} ps={8*kclamp+0.58}
+xmkb11 tb   GB   sb   sb   sky130_fd_pr__pfet_g5v0d10v5  w={10*kclamp} l=0.5 ad={2.9*kclamp} as={2.9*kclamp} pd={20*kclamp+0.58} ps={20*kclamp+0.58}
 
 *---- clamp level
 * A replica of the clamps, diode-connected in its own n-well on VLO, over

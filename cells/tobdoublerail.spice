@@ -9,9 +9,11 @@ xclkgen  CLK EN PUMP STROBE CKA1 CKB1 GA1 GB1 PA PB GA GB VDD VSS  clkgen
 *---- stage 1, VDD to V1
 * 16 pF and 4 pF give Cp = C1 C2 / (C1 + 4 C2) = 2.0 pF, a 45 mV packet
 * at fast_hot into 100 pF. The 10 um selectors and 5.5 um well coupling
-* balance the drain and source junctions of the switches at fast_hot.
+* balance the drain and source junctions of the switches at fast_hot. The
+* pull-down to VSS holds the latches here, so the clamped path is cut to a
+* fifth (kclamp 0.2) to keep its load off GA1 and GB1.
 xstage1  VDD V1 VSS VNH1 CKA1 CKB1 GA1 GB1 VDD V1 VSS  doubler
-+        cside=89.3 cup=6 cupb=6 wn=20 wp=40 wsel=10 cwell=5.5
++        cside=89.3 cup=6 cupb=6 wn=20 wp=40 wsel=10 cwell=5.5 kclamp=0.2
 
 *---- booster on V1
 xbooster PA PB GA GB CKA2 CKB2 GA2 GB2 V1 VDD VSS  booster
