@@ -193,13 +193,20 @@ clean clone (section 4).
      - serious
      - Each latch node has cascoded pull-downs from the gate phase and its
        complement, one to VLO (a DC-defined state in stage 1) and one to
-       VSS behind a PMOS clamp on VLO. The kicks stay for speed. VNH2 now
-       draws 0.5 uA, not 2.6 uA. Stage 2 is still kick-defined: the clamp
-       stops at V1 + abs(Vtp) and cannot overcome the cross-coupled NMOS.
+       VSS behind a PMOS clamp. The clamp gates sit on a replica level one
+       PMOS drop below VLO, so in stage 2 the clamped pull-down reaches V1
+       and no lower and holds that latch at DC as well. A PMOS on the gate
+       phase in series keeps it from draining the upward kick. The kicks
+       stay for speed. VNH2 now draws 0.5 uA, not 2.6 uA.
      - stage1 bench, V1 held at 1.7, 3.0, 3.4 and 3.8 V: no missed flip at
-       slow_cold or at ff, 1.7 V, 85 C. Start-up without load at slow_cold
-       reached 5.505 V (a run of its own, before the second sizing round).
-       The stage-2 DC state stays open and listed.
+       slow_cold or at ff, 1.7 V, 85 C; the PMOS opens 0.26 ns ahead of its
+       plate at slow_cold. levelup bench (stage 2, static gate phases,
+       both latches started wrong): flips in 3.6 to 4.3 ns at the
+       regulation span at all three corners and in 9 to 20 ns at a span
+       of 1.5 V. Below about 1.1 V of VOUT - V1 no latch device reaches
+       its threshold and no flip completes; there the transfer PMOS, whose
+       gate never falls below V1, cannot conduct back from VOUT either.
+       Static current of the replica 0.04 to 0.53 uA from V1.
    * - P1
      - A start-up that balances below regulation passed the settling row,
        whose band followed the record's own final value.

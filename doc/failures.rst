@@ -125,6 +125,74 @@ Fix
    and 10 um in stage 1), which balance the drain and source junctions.
    The start-up case stays open under 4.1.
 
+1.8 Replica clamp draining the upward kick
+------------------------------------------
+
+Seen
+   With the stage-2 clamp gates moved from VLO to a replica level one PMOS
+   drop below it, the level-up delay rose from 0.42 to 1.31 ns and the
+   transfer end from 26.53 to 27.66 ns (doubler bench, slow_cold).
+
+Cause
+   The pull-down of the kicked node is switched by the complement phase,
+   which stays on until the complement inverter has switched. Its clamp
+   (then 6/1 um) now reached VLO and drained the kick as it rose.
+
+Fix
+   A PMOS on the gate phase itself in series, which cuts the path off as
+   the phase rises, and a 3/0.5 um clamp. The level-up delay returned to
+   0.40 ns and the transfer end to 26.62 ns.
+
+1.9 Holding clamp drawing four times its replica share
+------------------------------------------------------
+
+Seen
+   At tt with V1 at 3.3 V, a clamp holding its node at VLO took 177 nA,
+   where the ratio of clamp to replica gave 39 nA (levelup bench,
+   operating point).
+
+Cause
+   Drain-induced barrier lowering at 0.5 um. The clamp holds about 3 V,
+   the diode-connected replica 0.8 V.
+
+Fix
+   A wide 16/0.5 um replica. The static current from V1 is 0.11 to
+   0.53 uA at 3.3 V over the three corners.
+
+1.10 Stage-2 latch stuck midway under a DC flip
+-----------------------------------------------
+
+Seen
+   With a 2/1 um clamp on the kicked node, latch B stayed at 4.5 V on lub
+   (tt, V1 3.1 V, VOUT 5.5 V). With a 4 um series PMOS, slow_cold at 3.0
+   and 5.7 V stuck at 4.94 V and drew 64 uA from VOUT.
+
+Cause
+   The pull-down lost to the 1 um latch PMOS. In the second case the
+   series PMOS source sits at the cascode source, about 1.6 V at
+   slow_cold, and conducts little.
+
+Fix
+   A 3 um clamp and a 10 um series PMOS. Every latch now flips from a
+   wrong start in 3.6 to 4.3 ns at the regulation span (levelup bench).
+
+1.11 Stage-1 plate lead cut by the stage-2 clamp path
+-----------------------------------------------------
+
+Seen
+   After the replica clamps went in, the stage-1 PMOS opened only 0.14 ns
+   ahead of its plate fall at slow_cold (stage1 bench, V1 held at 1.7 to
+   3.8 V), against 0.41 ns before.
+
+Cause
+   The subcircuit is shared, so stage 1 took the wide clamped path too,
+   with its 10 um PMOS on GA1 and GB1, although the pull-down to VSS
+   already holds the stage-1 latches.
+
+Fix
+   The path is scaled by kclamp, 0.2 in stage 1. The lead is 0.26 ns at
+   slow_cold.
+
 2. Comparator
 =============
 
