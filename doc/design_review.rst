@@ -199,8 +199,8 @@ clean clone (section 4).
        phase in series keeps it from draining the upward kick. The kicks
        stay for speed. VNH2 now draws 0.5 uA, not 2.6 uA.
      - stage1 bench, V1 held at 1.7, 3.0, 3.4 and 3.8 V: no missed flip at
-       slow_cold or at ff, 1.7 V, 85 C; the PMOS opens 0.26 ns ahead of its
-       plate at slow_cold. levelup bench (stage 2, static gate phases,
+       slow_cold, where the PMOS opens 0.26 ns ahead of its plate (and none
+       at ff, 1.7 V, 85 C in a run before the replica clamps). levelup bench (stage 2, static gate phases,
        both latches started wrong): flips in 3.6 to 4.3 ns at the
        regulation span at all three corners and in 9 to 20 ns at a span
        of 1.5 V. Below about 1.1 V of VOUT - V1 no latch device reaches
