@@ -275,6 +275,29 @@ Fix
    Each tap is two inverting halves, and the complement of every tap leads it
    by one inverter. The steps now lie between 1.18 and 1.74 ns.
 
+3.3 Phase flop settling in its other state within one time step
+-----------------------------------------------------------------
+
+Seen
+   Once every regulation record saved PUMP, the nominal record at fast_hot
+   without load failed: the phase moved at 0.215 us with PUMP low and the
+   output at 5.531 V, after the stage-2 latch change and with ngspice's
+   default tolerances. The same toggle appeared in the first 0.3 us of a
+   copy of that record.
+
+Cause
+   The capture clock switches completely inside one 0.5 ns step. The flop
+   nodes hold a few femtofarads, so even a swing of 1 V moves a few
+   femtocoulombs, under ngspice's charge tolerance of 10 fC, and the step
+   control does not reject a step in which the flop settles in its other
+   state (7.2, 7.3).
+
+Fix
+   A 20 fF MIM on each of the four flop nodes. The short copy then
+   toggled only on requests, and so did a 2.2 us record with trtol = 15
+   that had toggled three times without a request before. A slower capture
+   buffer alone (0.42/0.5 and 0.42/1 um) still left two.
+
 4. Whole circuit
 ================
 
@@ -655,4 +678,4 @@ Fix
    The sign-off keeps ngspice's default truncation and charge tolerances
    and no bypass. The regulation measurement now fails any record in which
    the phase moves without a pump request, so a flop that flips in a
-   later run cannot pass unseen.
+   later run cannot pass unseen. The flop itself got heavier nodes (3.3).
