@@ -30,6 +30,13 @@ tobdoublerail regulation reached from 5.3 V
 .param v1_0 = {(2*16*vdd + 2*4*vout0)/(16 + 4*4)}
 .include rest_state.inc
 
+*---- step control
+* A truncation tolerance of 15 takes about a fifth off the CPU time. The
+* nominal records at every corner and load gave the same mean, ripple and
+* supply current within the spread of one decision, and no toggle without
+* a request.
+.options trtol=15
+
 *---- threshold references
 * Diode-connected 5 V devices at 100 nA per square, outside the IP, give
 * the threshold each conducting switch is held against.

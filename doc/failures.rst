@@ -675,7 +675,10 @@ Cause
    the step that held the capture edge and resolved the other way.
 
 Fix
-   The sign-off keeps ngspice's default truncation and charge tolerances
-   and no bypass. The regulation measurement now fails any record in which
-   the phase moves without a pump request, so a flop that flips in a
-   later run cannot pass unseen. The flop itself got heavier nodes (3.3).
+   The regulation measurement now fails any record in which the phase
+   moves without a pump request, so a flop that flips cannot pass unseen,
+   and the flop got heavier nodes (3.3). With them the six nominal
+   regulation records (three corners, both loads) ran with trtol = 15 and
+   no toggle without a request, so the regulation deck uses it. The other
+   decks keep the default tolerances, because their stress and junction
+   figures are peaks on fast edges. Device bypass stays off.
