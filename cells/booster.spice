@@ -7,12 +7,15 @@
 .subckt booster PA PB GA GB CKA2 CKB2 GA2 GB2 VHI VDD VSS
 
 *---- plate phases
-* 40 um output PMOS and 16 um NMOS swing a stage-2 plate in about 0.2 ns
+* 48 um output PMOS and 16 um NMOS swing a stage-2 plate in about 0.2 ns
 * (10 to 90 %, slow_cold, doubler bench). The 4 pF flying capacitor floats
 * while both its switches are open, so the edge sees mostly its bottom
-* plate, and the output stage carries the transfer that follows.
-xplata PA CKA2 VHI VDD VSS booster_lift wpo=40 wno=16 wpd=6 wnd=3
-xplatb PB CKB2 VHI VDD VSS booster_lift wpo=40 wno=16 wpd=6 wnd=3
+* plate. The output PMOS then carries the transfer in series with the
+* stage-2 switch, about 140 Ohm against the switch's 180 Ohm at slow_cold.
+* Width here costs more packet per Ohm than switch width does, because its
+* gate charge is drawn from V1.
+xplata PA CKA2 VHI VDD VSS booster_lift wpo=48 wno=16 wpd=6 wnd=3
+xplatb PB CKB2 VHI VDD VSS booster_lift wpo=48 wno=16 wpd=6 wnd=3
 
 *---- gate phases
 * The stage-2 level-up stage loads each gate phase with about 0.1 pF: the
