@@ -240,10 +240,17 @@ clean clone (section 4).
      - serious
      - Measured. Stage 1: level-up 1.77 ns in regulation and 3.63 ns with
        V1 at 1.7 V, the PMOS opens 0.41 ns ahead of its plate fall at
-       slow_cold. Stage 2: level-up 0.41 ns, lead 1.53 ns. The transfer
-       ends 26.5 ns after the CLK edge, 1.5 ns past the next strobe.
-     - stage1 and doubler benches at slow_cold (settle_ns). The order
-       holds. The late transfer end is open and listed.
+       slow_cold. Stage 2: level-up 0.64 ns, lead 1.36 ns. The transfer
+       ended 26.5 ns after the CLK edge, 1.5 ns past the next strobe. A
+       48 um stage-2 switch and 48 um booster plate drivers (24 and 40 um
+       before) bring the end to 23.8 ns at slow_cold and 21.9 to 22.1 ns at
+       tt and fast_hot. They cost 8 % of the packet at slow_cold with
+       10 uA (8.18 to 7.52 mV), and the supply current there rises from
+       161 to 176 uA.
+     - stage1 bench at slow_cold, doubler bench at slow_cold, tt and
+       fast_hot (settle_ns), regulation at slow_cold with 10 uA, all on the
+       schematic pump. The order holds and the transfer ends before the
+       next strobe.
    * - P3
      - A no-load regulation record started at 5.5 V passed with a dead pump,
        and its supply current could miss whole packets.

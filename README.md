@@ -59,7 +59,7 @@ The table lists the figures of this release against the specification. Each come
 
 The drawn cells have these areas, from the same run: comparator 2,989 um² and divider 36,840 um². The planted comparator fault (one gate of the input quad wired to INN) is caught by LVS.
 
-Rows not met stand in `signoff/pending` with their reasons, and CI prints that list. The junction rows are missed at the stage-2 level-up latch nodes, which the gate-phase kick drives past their rails while VOUT - V1 is still small, early in a start-up and after a long pause. `doc/failures.rst` records three attempts on them. The stage-2 latch is still set only by its kicks, and a stage-2 transfer ends about 1.5 ns after the next strobe at slow_cold and fast_hot; both are listed.
+Rows not met stand in `signoff/pending` with their reasons, and CI prints that list. The junction rows are missed at the stage-2 level-up latch nodes, which the gate-phase kick drives past their rails while VOUT - V1 is still small, early in a start-up and after a long pause. `doc/failures.rst` records three attempts on them. The stage-2 latch is still set only by its kicks, which is listed.
 
 ## 3. Ports
 
