@@ -298,6 +298,23 @@ Fix
    that had toggled three times without a request before. A slower capture
    buffer alone (0.42/0.5 and 0.42/1 um) still left two.
 
+3.4 Clock buffer driving the CLK port
+-------------------------------------
+
+Seen
+   A rerun that saved the clock generator's internal clock stopped with
+   "no such vector xdut.xclkgen.clk".
+
+Cause
+   ngspice ignores case, so the buffered clock net clk was the port CLK
+   itself. The second buffer inverter drove its own input and held the
+   port against the 100 Ohm clock source, and every delay line, the strobe,
+   the capture clock and the enable synchroniser took that node.
+
+Fix
+   The buffered clock is clk_buf. No other cell has a net that differs
+   from a port only in case.
+
 4. Whole circuit
 ================
 
