@@ -141,8 +141,9 @@ clone of the first cut.
 
 The first cut was read at review as a designer would, and its whole-circuit
 records were read too. The plan was reviewed a second time from the
-specification alone (P1 to P4). Runs at the review added W1 to W3. The
-table keeps each finding with the run that covers it. Block runs are named
+specification alone (P1 to P4). Runs at the review added W1 to W3, and
+runs of this release W4 and W5. The table keeps each finding with the run
+that covers it. Block runs are named
 by bench and corner; "CI run" is the sign-off run of this release on a
 clean clone (section 4).
 
@@ -297,6 +298,30 @@ clean clone (section 4).
        (no current at 0 V). VNH2 draws 0.5 uA. The booster's and doubler's
        size comments were refreshed with the sizes.
      - All whole-circuit decks share the stimulus include.
+
+   * - W4
+     - Toggles without a pump request: the phase flop could settle in its
+       other state inside a time step that held a capture edge, unseen by
+       any figure (failure notes 7.2, 7.3 and 3.3).
+     - serious (for every record)
+     - Each flop node carries 20 fF, so ngspice's charge-based step
+       control sees a flip. The regulation record saves PUMP and fails on
+       any toggle without a request, over the whole record.
+     - Measurement tests on a record with one unrequested toggle. Before
+       the fix the nominal record at fast_hot without load failed the new
+       check at 0.215 us; after it, the six nominal regulation records
+       (schematic pump, trtol 15) toggled only on requests. CI run: every
+       regulation record.
+   * - W5
+     - The clock generator's buffered clock net clk was the CLK port
+       itself, because ngspice ignores case, so the buffer drove its own
+       input against the clock source.
+     - moderate
+     - The buffered clock is clk_buf; no other cell has a net that differs
+       from a port only in case (script over cells/, run once).
+     - doubler and stage1 benches at slow_cold and the regulation records
+       at slow_cold and fast_hot with 10 uA after the rename (section 2,
+       P2, and the CI run).
 
 3. Crossings
 ============

@@ -193,6 +193,26 @@ Fix
    The path is scaled by kclamp, 0.2 in stage 1. The lead is 0.26 ns at
    slow_cold.
 
+1.12 Stage-2 transfer widths paid from the packet
+-------------------------------------------------
+
+Seen
+   To end the stage-2 transfer before the next strobe, a 40 um transfer
+   PMOS with 80 um booster plate drivers (24 and 40 um before) ended it
+   23.4 ns after the CLK edge at slow_cold (doubler bench), but the
+   regulation record at slow_cold with 10 uA lost 16 % of its packet
+   (8.18 to 6.84 mV) and drew 190 uA against 161 uA.
+
+Cause
+   The booster takes its gate charge from V1, which the doubler bench
+   holds ideal, so only the whole rail shows the cost. Taken one at a
+   time, the 80 um drivers cost 13 % of the packet and the 40 um switch
+   4 %.
+
+Fix
+   Most of the width went into the switch: 48 um switches and 48 um plate
+   drivers, 8 % of the packet (7.52 mV) and 176 uA at slow_cold.
+
 2. Comparator
 =============
 

@@ -82,7 +82,7 @@ Each leaf block is one file in `cells/`, listed here with its ports.
 |---|---|---|---|
 | clkgen | nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1 | CLK EN PUMP STROBE CKA1 CKB1 GA1 GB1 PA PB GA GB VDD VSS | strobe at each CLK edge, enable synchroniser, phase flop toggled by PUMP, four-phase taps, stage-1 plate drivers |
 | booster | nfet_g5v0d10v5, pfet_g5v0d10v5 | PA PB GA GB CKA2 CKB2 GA2 GB2 VHI VDD VSS | four equal lifts from 0..VDD to 0..VHI with break-before-make outputs |
-| doubler | nfet_g5v0d10v5, pfet_g5v0d10v5, cap_mim_m3_1 | VIN VOUT VLO VNH CKA CKB GA GB VPHASE VDRIVE VSS | cross-coupled NMOS restored to VNH in selected p-wells, PMOS transfer gates from level-up latches between VLO and VOUT with pull-downs from the gate phases, switched n-wells |
+| doubler | nfet_g5v0d10v5, pfet_g5v0d10v5, cap_mim_m3_1 | VIN VOUT VLO VNH CKA CKB GA GB VPHASE VDRIVE VSS | cross-coupled NMOS restored to VNH in selected p-wells, PMOS transfer gates from level-up latches between VLO and VOUT, held at DC by pull-downs from the gate phases clamped at a replica of VLO, switched n-wells |
 | divider | res_high_po, cap_mim_m3_1 | TOP FB VSS | 9 + 2 identical units with end dummies, every tap balanced by a MIM to TOP, eleven equal FB plates |
 | comparator | nfet_01v8, pfet_01v8, res_high_po | INP INN STROBE PUMP VDD VSS | resistively loaded preamplifier, StrongARM latch, SR latch, PUMP = 1 while INP < INN |
 
@@ -107,7 +107,7 @@ The project needs `signoff`, the sign-off command installed on the machine, with
 |---|---|
 | `cells/` | one block a file: clkgen, booster, doubler, divider, comparator and the top cell |
 | `layout/` | Magic scripts that draw the comparator and the divider |
-| `benches/` | ngspice decks: regulation, startup, restart, loadstep, offset, doubler, stage1, divider, clkgen, with the shared rail stimulus and rest state |
+| `benches/` | ngspice decks: regulation, startup, restart, loadstep, offset, doubler, stage1, levelup, divider, clkgen, with the shared rail stimulus and rest state |
 | `meas/` | Tcl measurements run as bench post scripts, the stress probe table and its include generator |
 | `tests/` | tcltest files, `tests/cases/` with the known-answer records and their generator |
 | `signoff/` | the configurations of the rail, the comparator and the divider, the locked limits copy, the planted layout fault, the crossings configuration and the pending list |
