@@ -20,8 +20,8 @@ xbooster PA PB GA GB CKA2 CKB2 GA2 GB2 V1 VDD VSS  booster
 
 *---- stage 2, V1 to VOUT
 * A quarter of stage 1 in capacitance and half in NMOS width. The 48 um
-* PMOS and the booster's 48 um plate driver end a transfer 5.4 ns after it
-* closes, 23.8 ns after the CLK edge at slow_cold. The complement latch
+* PMOS and the booster's 48 um plate driver end a transfer 24.9 ns after
+* the CLK edge at slow_cold, before the next strobe. The complement latch
 * node carries less load than the kicked one, so it takes the smaller
 * coupling (cupb 3 against cup 5) to keep both kicks inside the latch
 * span VOUT - V1 while their sum still flips it. A 2 um well coupling

@@ -169,8 +169,8 @@ clean clone (section 4).
      - divider bench, row fb_error (0.5 %) of the divider's configuration:
        0.087, 0.092 and 0.071 % extracted at tt, slow_cold and fast_hot.
        Rows startup_peak (5.665 V) and startup_final (5.335 to 5.665 V) at
-       0 and 10 uA, every corner, CI run: peaks 5.509 to 5.550 V, final
-       means 5.499 to 5.527 V.
+       0 and 10 uA, every corner, CI run: peaks 5.508 to 5.531 V, final
+       means 5.501 to 5.515 V.
    * - W2
      - The regulation deck started in a resting state that the loop never
        reaches by itself: records that reached regulation from a start-up
@@ -180,13 +180,12 @@ clean clone (section 4).
        the loop pumps up by itself before the window opens at 1 us. The
        start-up record prints its last-2-us mean and ripple beside it.
      - CI run, nominal devices, regulation against the last 2 us of
-       startup: 5.506 and 5.507 V, 25.3 and 24.2 mV (tt, 10 uA); 5.509 and
-       5.510 V, 22.9 and 22.9 mV (tt, no load); 5.504 and 5.503 V, 13.6 and
-       13.2 mV (slow_cold, no load); 5.514 and 5.513 V, 55.6 and 43.0 mV
-       (fast_hot, 10 uA). Means agree within 2 mV. The regulation ripple at
-       fast_hot reads 29 % above the start-up tail, which holds fewer
-       decisions near the trip point; the ripple row is now taken from a
-       record that reaches regulation by itself.
+       startup: 5.505 and 5.507 V, 24.9 and 24.8 mV (tt, 10 uA); 5.509 and
+       5.510 V, 22.7 and 22.9 mV (tt, no load); 5.503 and 5.503 V, 13.7 and
+       13.5 mV (slow_cold, no load); 5.511 and 5.512 V, 35.0 and 35.8 mV
+       (fast_hot, 10 uA). Means agree within 2 mV and ripple within 3 %.
+       The previous release read 55.6 against 43.0 mV at fast_hot, a record
+       with two packets back to back.
    * - D1
      - The stage-1 level-up latch was flipped only by two capacitive kicks
        and failed to flip once V1 passed about 1.9 VDD, which stuck the
@@ -240,25 +239,27 @@ clean clone (section 4).
      - The stage takes its gate-phase and level-up supplies on ports of
        their own (VPHASE, VDRIVE), so the bench meters each switch pair
        alone and prints the drive charge as driver_pc.
-     - doubler bench, row reverse_charge (5 %): 2.26 % at slow_cold and
-       0.59 % at fast_hot, 10 uA; driver_pc 0.24 and 0.13 pC.
+     - doubler bench, row reverse_charge (5 %), CI run: 3.66 % at
+       slow_cold, 1.67 % at tt and 0.95 % at fast_hot, 10 uA, with the
+       wider stage-2 switches (P2); driver_pc 0.32, 0.27 and 0.22 pC.
    * - P2
      - A doubler's level-up delays only the gate phase, so a plate could
        fall before its PMOS opened.
      - serious
-     - Measured. Stage 1: level-up 1.77 ns in regulation and 3.63 ns with
-       V1 at 1.7 V, the PMOS opens 0.41 ns ahead of its plate fall at
-       slow_cold. Stage 2: level-up 0.64 ns, lead 1.36 ns. The transfer
-       ended 26.5 ns after the CLK edge, 1.5 ns past the next strobe. A
-       48 um stage-2 switch and 48 um booster plate drivers (24 and 40 um
-       before) bring the end to 23.8 ns at slow_cold and 21.9 to 22.1 ns at
-       tt and fast_hot. They cost 8 % of the packet at slow_cold with
-       10 uA (8.18 to 7.52 mV), and the supply current there rises from
-       161 to 176 uA.
-     - stage1 bench at slow_cold, doubler bench at slow_cold, tt and
-       fast_hot (settle_ns), regulation at slow_cold with 10 uA, all on the
-       schematic pump. The order holds and the transfer ends before the
-       next strobe.
+     - Measured. Stage 1: level-up at most 3.48 ns (V1 at 1.7 V); the
+       PMOS opens 0.26 ns ahead of its plate fall at
+       slow_cold (0.41 ns before the replica clamps of D1). Stage 2 at
+       slow_cold: level-up 0.51 ns, lead 1.45 ns. The transfer ended
+       26.5 ns after the CLK edge, 1.5 ns past the next strobe. A 48 um
+       stage-2 switch and 48 um booster plate drivers (24 and 40 um
+       before) brought the end to 23.8 ns at slow_cold in a block run.
+       They cost 8 % of the packet at slow_cold with 10 uA (8.18 to
+       7.52 mV) and raise the reverse charge there to 3.66 %.
+     - stage1 and doubler benches at slow_cold, CI run of the doubler
+       bench (settle_ns): 24.9, 22.8 and 22.8 ns at slow_cold, tt and
+       fast_hot, with the heavier phase flop (W4) and the buffered clock
+       (W5). The order holds and the transfer ends before the next strobe,
+       by only 0.1 ns at slow_cold.
    * - P3
      - A no-load regulation record started at 5.5 V passed with a dead pump,
        and its supply current could miss whole packets.
@@ -266,9 +267,10 @@ clean clone (section 4).
      - Records start at 5.3 V, the no-load record runs 5 us, a window with
        fewer than two toggles (one whole rest interval) fails, and the
        supply current is averaged over whole toggle intervals.
-     - regulation bench, CI run: 2 to 27 toggles in the window over every
-       corner, load and sample, the fewest (2 to 4) without load at
-       fast_hot, where packets are largest.
+     - regulation bench, CI run: 3 to 23 toggles in the window over every
+       corner, load and sample, the fewest (3 or 4) at fast_hot, where
+       packets are largest, both without load and in the 1 us window of a
+       mismatch sample at 10 uA.
    * - P4
      - The n-well selector gated by VOUT was expected to stay off while a
        flying node runs above VOUT, forward-biasing the transfer PMOS drain.
@@ -288,8 +290,8 @@ clean clone (section 4).
        require, consistent with EN at the start. The restart deck runs from
        a long pause (VOUT 3.0 V, V1 2.6 V) and a short one (5.4 V, 3.5 V).
      - restart bench at both pauses, every corner, CI run: final means
-       5.500 to 5.517 V, gate stress at most 4.48 V (the first cut read
-       5.15 V), junctions 0.54 to 0.98 V (listed under the junction rows).
+       5.501 to 5.513 V, gate stress at most 4.48 V (the first cut read
+       5.15 V), junctions 0.55 to 0.89 V (listed under the junction rows).
    * - W3
      - The start-up load drew 10 uA from an unpowered rail; VNH2 drew
        2.6 uA from VOUT; size comments were stale.
@@ -374,22 +376,54 @@ four crossings.
 4. Simulation cost
 ==================
 
-The whole circuit holds about 500 MOSFETs, 268 of them in the clock
-generator. Run alone at tt, 1 us of regulation record took 55 s of CPU
-with ngspice's default solver and 44 s with KLU, and the clock generator
-alone with its loads took 19.5 s of that. The clock generator also sets
-most of the time steps (about 2,700 accepted a microsecond, whole circuit
-or clock generator alone). Device bypass cut the time by a further 25 %
-but flipped a latch (failure note 7.1), and the step limit of 0.5 ns that
-a long step made necessary (7.2) costs about 45 % more steps. Both
-decisions favour a correct record over a fast one.
+The whole circuit holds about 510 MOSFETs, 268 of them in the clock
+generator. Before this release, the first microsecond of the regulation
+record at tt with 10 uA (pumping at every decision) took 79 s of CPU on
+its own: 4,079 accepted and 1,159 rejected time points and 24,230 Newton
+iterations, 60 s of them in device evaluation (ngspice rusage, KLU). The
+clock generator sets most of the time points, about 14 around each CLK
+edge and 50 while a toggle runs through the sequencer, the drivers and
+the booster, and the 0.5 ns step limit fills the quiet stretches.
 
-The CI run of this release took 74 minutes from start to end on eight
-cores and 495 CPU minutes (user time of ``.ci/run``), against an aim of 40
-minutes and 200 CPU minutes, which is not met. The table gives each
-bench's share, from the start and end of each simulation, with eight runs
-at a time. These wall times add up to 570 minutes, more than the CPU time,
-because the runs share memory bandwidth.
+This release cut the cost as follows. Each change was checked against the
+figures of the longer or tighter record it replaced.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Check
+   * - The offset bench finds the trip point on a search ramp of 2 mV a
+       decision and measures it on the old 20 mV/us ramp over 7 mV around
+       it: 3.6 s a run against 14.8 s.
+     - 18 samples at the three corners, old against new bench on the
+       extracted comparator: every offset within 0.21 mV, sigma at tt over
+       10 samples 2.263 against 2.259 mV.
+   * - Start-up records 8 us (from 10) and restart records 6 us (from 7).
+     - slow_cold, 10 uA: settling 3.748 us and final mean 5.4992 V in both
+       start-up records; restart from 3.0 V 2.373 us and 5.5013 against
+       5.5010 V.
+   * - A mismatch sample with load runs 2 us, since it gives only the mean
+       output. The nominal record keeps 3 us for the ripple.
+     - tt, two samples: 5 toggles in the 1 us window, means 5.4995 and
+       5.5134 V.
+   * - The regulation deck runs with trtol 15, about a fifth less CPU,
+       once the phase flop could no longer flip unseen (W4).
+     - Six nominal records (three corners, both loads, schematic pump):
+       means within 3.1 mV of the default tolerance or of the previous CI
+       run, no toggle without a request.
+
+Tried and not taken: device bypass (7.1), trtol 15 in the decks whose
+stress and junction figures are peaks on fast edges, a smaller charge
+tolerance (more time points, 7.3), Gear integration (1.8 times the
+iterations) and ngspice's newtrunc option, which changed nothing.
+
+The CI run of this release took 54 minutes from start to end on eight
+cores and 375 CPU minutes (user time of ``.ci/run``), against 74 minutes
+and 495 CPU minutes for the previous release. The aim of 40 minutes and
+200 CPU minutes is not met. The table gives each bench's share, from the
+start and end of each simulation, with eight runs at a time, so these
+wall times (405 minutes in all) run above the CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -400,50 +434,55 @@ because the runs share memory bandwidth.
      - Time per run, mean (longest)
      - Time in all
    * - rail, regulation
-     - 3 us at 10 uA, 5 us without load
+     - 3 us at 10 uA (2 us for a mismatch sample), 5 us without load
      - 54
-     - 357 s (549 s, slow_cold without load, sample 7)
-     - 321 min
+     - 221 s (323 s, slow_cold without load)
+     - 199 min
    * - rail, startup
-     - 10 us
+     - 8 us
      - 6
-     - 996 s (1244 s, slow_cold, 10 uA)
-     - 100 min
+     - 936 s (1156 s, slow_cold, 10 uA)
+     - 94 min
    * - rail, restart
-     - 7 us
+     - 6 us
      - 6
-     - 660 s (828 s, slow_cold from 3.0 V)
-     - 66 min
+     - 637 s (820 s, slow_cold from 3.0 V)
+     - 64 min
    * - rail, loadstep
      - 5 us
      - 3
-     - 358 s (386 s)
-     - 18 min
+     - 396 s (412 s)
+     - 20 min
    * - rail, doubler
      - 1.2 us, stage 2 with clkgen and booster
      - 3
-     - 277 s (283 s)
-     - 14 min
+     - 307 s (331 s)
+     - 15 min
    * - rail, offset
-     - 6.3 us, extracted comparator
+     - search, then 0.75 us, extracted comparator
      - 90
-     - 20 s (28 s)
-     - 30 min
+     - 5 s (9 s)
+     - 7 min
    * - comparator, offset
-     - 6.3 us, extracted comparator
+     - search, then 0.75 us, extracted comparator
      - 90
-     - 14 s (27 s)
-     - 21 min
+     - 4 s (8 s)
+     - 7 min
    * - divider, divider
      - 4.5 us, extracted divider
      - 3
-     - 11 s (12 s)
-     - 0.5 min
+     - 14 s (15 s)
+     - 0.7 min
 
 On the same clone, ``make regulation`` (tt, nominal devices, both loads)
-exited 0 after 5.5 minutes.
+exited 0 after MAKEREG minutes.
 
-Regulation is 56 % of the total, and 48 of its 54 runs are the mismatch
-samples that the vout row requires. Further cuts must come from the cost
-of a microsecond of whole-circuit record: fewer clock-generator devices
-and fewer of its internal edges per decision. They are not made yet.
+Regulation, start-up and restart now hold 88 % of the time. The start-up
+record costs about 117 s a microsecond under full load, against 100 s in
+the previous release, because the replica clamps, the wider stage-2 path
+and the heavier flop add devices and charge. The next cuts lie in the cost
+of a microsecond of whole-circuit record: a clock generator with fewer
+devices (its delay stages take six MOSFETs each, and its four stage-1
+drivers 104) and fewer internal edges per decision, and a looser
+truncation tolerance in the start-up and restart decks once their peak
+figures are shown to hold under it. Neither is made in this release.

@@ -28,32 +28,34 @@ The circuit is hand-written SPICE on the SKY130 PDK under `$PDK_ROOT`, one block
 
 ## 2. Results
 
-The table lists the figures of this release against the specification. Each comes from the CI run of this release (`.ci/run` on a clean clone with an empty HOME, 2026-12-21, 74 minutes, verdicts SIGNOFF PASS for the comparator and the divider and SIGNOFF OPEN for the rail). Whole-rail figures simulate the clock generator, booster and doubler stages as schematics and the comparator and divider as extracted layouts (capacitance only); the comparator and divider rows of their own configurations are on the extracted layout alone. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, resistors high, MIM low) and fast_hot (ff, 1.9 V, 85 C, resistors low, MIM high). Ranges cover both loads and the 8 mismatch samples where the row has them.
+The table lists the figures of this release against the specification. Each comes from the CI run of this release (`.ci/run` on a clean clone with an empty HOME, 2026-12-21, 54 minutes, verdicts SIGNOFF PASS for the comparator and the divider and SIGNOFF OPEN for the rail). Whole-rail figures simulate the clock generator, booster and doubler stages as schematics and the comparator and divider as extracted layouts (capacitance only); the comparator and divider rows of their own configurations are on the extracted layout alone. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, resistors high, MIM low) and fast_hot (ff, 1.9 V, 85 C, resistors low, MIM high). Ranges cover both loads and the 8 mismatch samples where the row has them. A mismatch sample at 10 uA is measured over a 1 us window, the nominal record at 10 uA over 2 us and every record without load over 4 us.
 
 | Figure | Specification | tt | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Output, 10 uA, nominal devices (V) | 5.335 to 5.665 | 5.506 | 5.500 | 5.514 | regulation | met |
-| Output, 0 and 10 uA, 8 mismatch samples (V) | 5.335 to 5.665 | 5.492 to 5.547 | 5.487 to 5.518 | 5.500 to 5.537 | regulation | met |
-| Ripple, 10 uA, nominal (mV peak to peak) | 80 or less | 25.3 | 15.1 | 55.6 | regulation | met, extracted comparator and divider |
-| Ripple, 10 uA, 8 samples (mV) | | 24.3 to 58.7 | 14.9 to 24.9 | 33.8 to 62.2 | regulation | printed |
-| Comparator offset sigma, 30 samples (mV) | 4 or less | 2.32 | 2.30 | 2.30 | offset | met, extracted comparator |
-| Comparator decision delay at the trip point, worst of 30 samples (ns) | | 2.92 | 4.91 | 1.86 | offset | printed, extracted comparator |
-| Start-up, EN to 2 % band, 10 uA (us) | 10 or less | 2.62 | 3.75 | 2.07 | startup | met |
-| Start-up final mean, 0 and 10 uA (V) | 5.335 to 5.665 (own row) | 5.507 to 5.510 | 5.499 to 5.503 | 5.513 to 5.527 | startup | met |
-| Start-up peak after enable, 0 and 10 uA (V) | 5.665 or less (own row) | 5.528 | 5.509 | 5.550 | startup | met |
-| Largest gate stress of a 5 V device (V) | 5.5 or less | 3.45 | 3.46 | 3.58 | startup, 0 and 10 uA | met |
-| Largest drain stress of a 5 V device (V) | 10.5 or less | 4.50 | 4.52 | 4.56 | startup, 0 and 10 uA | met |
-| Highest comparator input (V) | 1.98 or less | 1.004 | 1.002 | 1.009 | startup, 0 and 10 uA | met |
-| No-load supply current, nominal (uA) | 100 or less | 48.0 | 47.7 | 79.1 | regulation | met (row at tt) |
-| Supply current at 10 uA, nominal (uA) | | 125.3 | 161.2 | 146.0 | regulation | printed |
-| Efficiency at 10 uA (%) | 35 or more (stretch) | 24.4 | 20.1 | 19.9 | regulation | missed (stretch) |
-| Load step 0 to 10 uA and back, lowest and highest (V) | 5.335 to 5.665 | 5.491, 5.519 | 5.491, 5.511 | 5.492, 5.529 | loadstep | met |
-| V1 in regulation, 10 uA (V) | | 3.13 | 3.03 | 3.22 | regulation | printed |
-| Output step per toggle, 10 uA (mV) | | 19.0 | 8.2 | 30.0 | regulation | printed |
-| Reverse charge per toggle, stage 2 (%) | 5 or less (own row) | 1.04 | 2.27 | 0.59 | doubler | met |
-| Switch junction forward bias, start-up (V) | 0.4 or less (own row) | 1.23 | 1.26 | 1.17 | startup | missed, listed |
-| Switch junction forward bias, restart from 3.0 and 5.4 V (V) | 0.4 or less (own row) | 0.98, 0.61 | 0.92, 0.54 | 0.97, 0.65 | restart | missed, listed |
-| Gate stress through a restart, from 3.0 and 5.4 V (V) | 5.5 or less | 4.40, 3.77 | 4.22, 3.75 | 4.48, 3.88 | restart | printed |
+| Output, 10 uA, nominal devices (V) | 5.335 to 5.665 | 5.505 | 5.501 | 5.511 | regulation | met |
+| Output, 0 and 10 uA, nominal and 8 mismatch samples (V) | 5.335 to 5.665 | 5.498 to 5.536 | 5.493 to 5.531 | 5.504 to 5.541 | regulation | met |
+| Ripple, 10 uA, nominal (mV peak to peak) | 80 or less | 24.9 | 20.0 | 35.0 | regulation | met, extracted comparator and divider |
+| Ripple, 10 uA, 8 samples (mV) | | 23.8 to 24.9 | 18.5 to 20.4 | 34.4 to 37.1 | regulation | printed |
+| Toggles without a pump request, every regulation record | none | 0 | 0 | 0 | regulation | met (the record fails otherwise) |
+| Comparator offset sigma, 30 samples (mV) | 4 or less | 2.34 | 2.28 | 2.31 | offset | met, extracted comparator |
+| Comparator decision delay at the trip point, worst of 30 samples (ns) | | 2.80 | 6.55 | 1.88 | offset | printed, extracted comparator |
+| Start-up, EN to 2 % band, 10 uA (us) | 10 or less | 2.65 | 3.80 | 1.97 | startup | met |
+| Start-up final mean, 0 and 10 uA (V) | 5.335 to 5.665 (own row) | 5.507 to 5.510 | 5.501 to 5.503 | 5.512 to 5.515 | startup | met |
+| Start-up peak after enable, 0 and 10 uA (V) | 5.665 or less (own row) | 5.523 | 5.510 | 5.531 | startup | met |
+| Largest gate stress of a 5 V device (V) | 5.5 or less | 3.46 | 3.50 | 3.58 | startup, 0 and 10 uA | met |
+| Largest drain stress of a 5 V device (V) | 10.5 or less | 4.19 | 4.17 | 4.27 | startup, 0 and 10 uA | met |
+| Highest comparator input (V) | 1.98 or less | 1.004 | 1.002 | 1.005 | startup, 0 and 10 uA | met |
+| No-load supply current, nominal (uA) | 100 or less | 49.4 | 48.7 | 80.8 | regulation | met (row at tt) |
+| Supply current at 10 uA, nominal (uA) | | 132.0 | 169.7 | 153.7 | regulation | printed |
+| Efficiency at 10 uA (%) | 35 or more (stretch) | 23.2 | 19.1 | 18.9 | regulation | missed (stretch) |
+| Load step 0 to 10 uA and back, lowest and highest (V) | 5.335 to 5.665 | 5.491, 5.518 | 5.490, 5.511 | 5.490, 5.528 | loadstep | met |
+| V1 in regulation, 10 uA (V) | | 3.13 | 3.02 | 3.22 | regulation | printed |
+| Output step per toggle, 10 uA (mV) | | 18.1 | 8.1 | 29.1 | regulation | printed |
+| Reverse charge per toggle, stage 2 (%) | 5 or less (own row) | 1.67 | 3.66 | 0.95 | doubler | met |
+| Stage-2 transfer end after its CLK edge (ns) | before the next strobe at 25 | 22.8 | 24.9 | 22.8 | doubler | printed |
+| Switch junction forward bias, start-up (V) | 0.4 or less (own row) | 1.23 | 1.25 | 1.16 | startup | missed, listed |
+| Switch junction forward bias, restart from 3.0 and 5.4 V (V) | 0.4 or less (own row) | 0.86, 0.60 | 0.89, 0.55 | 0.87, 0.63 | restart | missed, listed |
+| Gate stress through a restart, from 3.0 and 5.4 V (V) | 5.5 or less | 4.39, 3.77 | 4.23, 3.74 | 4.48, 3.89 | restart | printed |
 | FB error against 2/11 of TOP after a start-up staircase (%) | 0.5 or less (own row) | 0.087 | 0.092 | 0.071 | divider | met, extracted divider |
 | Model against transistors, mean and ripple | 1 % and 25 % | | | | model | not built |
 
