@@ -259,7 +259,8 @@ clean clone (section 4).
        bench (settle_ns): 24.9, 22.8 and 22.8 ns at slow_cold, tt and
        fast_hot, with the heavier phase flop (W4) and the buffered clock
        (W5). The order holds and the transfer ends before the next strobe,
-       by only 0.1 ns at slow_cold.
+       by only 0.1 ns at slow_cold. At the two slow crossings it ends 1.8
+       and 2.3 ns after the strobe (section 3), which is listed.
    * - P3
      - A no-load regulation record started at 5.5 V passed with a dead pump,
        and its supply current could miss whole packets.
@@ -330,12 +331,14 @@ clean clone (section 4).
 
 Each block's shortest bench ran once at the crossings of the
 specification's ranges, outside CI, with ``make crossings`` on 2026-12-21
-(schematic, nominal devices, 30 mismatch samples for the offset). The
-corners were fast_hot_low (ff, 1.7 V, 85 C), slow_hot_low (ss, 1.7 V,
-85 C), slow_passives_fast (ss, 1.7 V, -20 C, resistors low, MIM high) and
-fast_passives_slow (ff, 1.9 V, 85 C, resistors high, MIM low). Every row
-was met, so no block needed mending. The table gives the range over the
-four crossings.
+after the changes of this release (schematic, nominal devices, 30
+mismatch samples for the offset). The corners were fast_hot_low (ff,
+1.7 V, 85 C), slow_hot_low (ss, 1.7 V, 85 C), slow_passives_fast (ss,
+1.7 V, -20 C, resistors low, MIM high) and fast_passives_slow (ff, 1.9 V,
+85 C, resistors high, MIM low). The stage-2 transfer end is new in the
+table. It is missed at the two slow crossings and listed (failure note
+4.7); every other row was met. The table gives the range over the four
+crossings.
 
 .. list-table::
    :header-rows: 1
@@ -347,7 +350,7 @@ four crossings.
    * - Toggle capture after a CLK edge (ns)
      - clkgen
      - 7 to 10
-     - 7.31 to 8.23
+     - 7.48 to 8.52
    * - Four-phase step spacing (ns)
      - clkgen
      - 1 to 2
@@ -355,7 +358,11 @@ four crossings.
    * - Reverse charge through a stage-2 switch (%)
      - doubler
      - 5 or less
-     - 0.73 to 1.96
+     - 1.16 to 3.20
+   * - Stage-2 transfer end after its CLK edge (ns)
+     - doubler
+     - 25 or less
+     - 20.9 to 27.3 (26.8 at slow_passives_fast, 27.3 at slow_hot_low)
    * - Stage-1 level-up flips missed, V1 at 1.7 to 3.8 V
      - stage1
      - 0
@@ -363,7 +370,7 @@ four crossings.
    * - Stage-1 PMOS opened ahead of its plate fall (ns)
      - stage1
      - 0 or more
-     - 0.34 to 0.60
+     - 0.16 to 0.57
    * - FB error against 2/11 of TOP (%)
      - divider
      - 0.5 or less
@@ -371,7 +378,7 @@ four crossings.
    * - Comparator offset sigma, 30 samples (mV)
      - offset
      - 4 or less
-     - 2.19 to 2.31
+     - 2.19 to 2.27
 
 4. Simulation cost
 ==================
@@ -475,7 +482,7 @@ wall times (405 minutes in all) run above the CPU time.
      - 0.7 min
 
 On the same clone, ``make regulation`` (tt, nominal devices, both loads)
-exited 0 after MAKEREG minutes.
+exited 0 after 6.2 minutes.
 
 Regulation, start-up and restart now hold 88 % of the time. The start-up
 record costs about 117 s a microsecond under full load, against 100 s in

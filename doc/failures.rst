@@ -490,6 +490,27 @@ Fix
    peak of 5.509 V (startup, slow_cold, no load, extracted comparator and
    divider). The row startup_final holds the case at every corner.
 
+4.7 Stage-2 transfer past the next strobe at the slow crossings
+----------------------------------------------------------------
+
+Seen
+   With the 48 um stage-2 path the transfer ends 24.9 ns after its CLK
+   edge at slow_cold (doubler bench, CI run), but 27.3 ns at ss, 1.7 V,
+   85 C and 26.8 ns at ss, 1.7 V, -20 C with MIM high (make crossings).
+
+Cause
+   Not traced run by run. The four steps and the transfer all run on slow
+   transistors there, and at 85 C the switch resistance rises as well.
+   The booster's rising lift
+   is about 0.85 ns slower than its falling one at slow_cold, so the step
+   from one stage-2 plate falling to the other rising takes 2.5 ns against
+   the plan's 1 to 2 ns.
+
+Fix
+   None yet; the crossing row is listed. Balancing the booster's rising
+   and falling lifts would shorten the step without charge cost, but it
+   would also bring the fast_hot step, 1.25 ns now, under 1 ns.
+
 5. Layout
 =========
 
@@ -643,6 +664,23 @@ Cause
 Fix
    A repeated time keeps the later row. Only a time that goes back fails
    the record, and both cases are in the tests.
+
+6.4 Record end cutting a level-up edge
+--------------------------------------
+
+Seen
+   At one crossing the doubler bench failed with "v(ga2) has 24 rise
+   edges, v(xstage.pga) 23", and neither its reverse charge nor its
+   transfer end was read.
+
+Cause
+   The last gate phase edge fell 0.1 ns before the end of the record, with
+   no time left for the level-up to follow.
+
+Fix
+   The gate order compares only phase edges more than 10 ns before the
+   end, each with the gate edges up to 25 ns after the last of them. On
+   the three CI doubler records every figure came out as before.
 
 7. Simulation
 =============

@@ -48,20 +48,32 @@ puts "dip_mv = [expr {1e3 * [dict get $dip dip]}]"
 # as its gate phase rises, after its plate has risen.
 set level [expr {[tcl::mathfunc::max {*}[column v(ga2)]] / 2}]
 set mid   [expr {(5.5 + 2 * $level) / 2}]
+
+# A phase edge in the last 10 ns of the record has no room for its gate to
+# follow, so only earlier phase edges are compared, each with the gate
+# edges up to half a phase period (25 ns) after the last of them.
+set cut [expr {[lindex $times end] - 10e-9}]
 set delay 0.0
 set lead  Inf
 set lag   Inf
 foreach {phase gate plate} {v(ga2) v(xstage.pga) v(cka2) v(gb2) v(xstage.pgb) v(ckb2)} {
     foreach edge {fall rise} gate_edge {rise fall} plate_edge {fall rise} {
-        set phase_times [meas::crossings $times [column $phase] $level $edge]
-        set gate_times  [meas::crossings $times [column $gate] $mid $gate_edge]
+        set phase_times [lmap t [meas::crossings $times [column $phase] $level $edge] {
+            if {$t >= $cut} continue
+            set t
+        }]
+        set last [lindex $phase_times end]
+        set gate_times [lmap t [meas::crossings $times [column $gate] $mid $gate_edge] {
+            if {$t >= $last + 25e-9} continue
+            set t
+        }]
         set plate_times [meas::crossings $times [column $plate] $level $plate_edge]
         if {[llength $phase_times] != [llength $gate_times]} {
             error "post_doubler: $phase has [llength $phase_times] $edge edges,\
                    $gate [llength $gate_times]"
         }
         foreach t_phase $phase_times t_gate $gate_times t_plate $plate_times {
-            if {$t_plate eq ""} break
+            if {$t_phase eq "" || $t_plate eq ""} break
             set delay [expr {max($delay, $t_gate - $t_phase)}]
             if {$edge eq "fall"} {
                 set lead [expr {min($lead, $t_plate - $t_gate)}]

@@ -61,7 +61,7 @@ The table lists the figures of this release against the specification. Each come
 
 The drawn cells have these areas, from the same run: comparator 2,989 um² and divider 36,840 um². The planted comparator fault (one gate of the input quad wired to INN) is caught by LVS.
 
-Rows not met stand in `signoff/pending` with their reasons, and CI prints that list. The junction rows are missed at the stage-2 level-up latch nodes, which the gate-phase kick drives past their rails while VOUT - V1 is still small, early in a start-up and after a long pause. `doc/failures.rst` records three attempts on them.
+Rows not met stand in `signoff/pending` with their reasons, and CI prints that list. The junction rows are missed at the stage-2 level-up latch nodes, which the gate-phase kick drives past their rails while VOUT - V1 is still small, early in a start-up and after a long pause. `doc/failures.rst` records three attempts on them. At the two slow crossings of the specification's ranges (`make crossings`, outside CI) a stage-2 transfer still runs 1.8 to 2.3 ns past the next strobe, which is listed too.
 
 ## 3. Ports
 
