@@ -425,12 +425,14 @@ stress and junction figures are peaks on fast edges, a smaller charge
 tolerance (more time points, 7.3), Gear integration (1.8 times the
 iterations) and ngspice's newtrunc option, which changed nothing.
 
-The CI run of this release took 54 minutes from start to end on eight
-cores and 375 CPU minutes (user time of ``.ci/run``), against 74 minutes
-and 495 CPU minutes for the previous release. The aim of 40 minutes and
-200 CPU minutes is not met. The table gives each bench's share, from the
+The CI run of this release took 47 minutes from start to end on eight
+cores and 339 CPU minutes (user time of ``.ci/run``), against 74 minutes
+and 495 CPU minutes for the previous release. An earlier run of the same
+circuits, on a machine that was also running other work, took 54 minutes
+and 375 CPU minutes with the same figures. The aim of 40 minutes and 200
+CPU minutes is not met. The table gives each bench's share, from the
 start and end of each simulation, with eight runs at a time, so these
-wall times (405 minutes in all) run above the CPU time.
+wall times (350 minutes in all) run above the CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -443,28 +445,28 @@ wall times (405 minutes in all) run above the CPU time.
    * - rail, regulation
      - 3 us at 10 uA (2 us for a mismatch sample), 5 us without load
      - 54
-     - 221 s (323 s, slow_cold without load)
-     - 199 min
+     - 184 s (305 s, tt without load)
+     - 166 min
    * - rail, startup
      - 8 us
      - 6
-     - 936 s (1156 s, slow_cold, 10 uA)
-     - 94 min
+     - 883 s (1073 s, slow_cold, 10 uA)
+     - 88 min
    * - rail, restart
      - 6 us
      - 6
-     - 637 s (820 s, slow_cold from 3.0 V)
-     - 64 min
+     - 523 s (703 s, slow_cold from 3.0 V)
+     - 52 min
    * - rail, loadstep
      - 5 us
      - 3
-     - 396 s (412 s)
-     - 20 min
+     - 378 s (392 s)
+     - 19 min
    * - rail, doubler
      - 1.2 us, stage 2 with clkgen and booster
      - 3
-     - 307 s (331 s)
-     - 15 min
+     - 237 s (261 s)
+     - 12 min
    * - rail, offset
      - search, then 0.75 us, extracted comparator
      - 90
@@ -473,8 +475,8 @@ wall times (405 minutes in all) run above the CPU time.
    * - comparator, offset
      - search, then 0.75 us, extracted comparator
      - 90
-     - 4 s (8 s)
-     - 7 min
+     - 4 s (6 s)
+     - 5.5 min
    * - divider, divider
      - 4.5 us, extracted divider
      - 3
@@ -482,10 +484,10 @@ wall times (405 minutes in all) run above the CPU time.
      - 0.7 min
 
 On the same clone, ``make regulation`` (tt, nominal devices, both loads)
-exited 0 after 6.2 minutes.
+exited 0 after 4.2 minutes.
 
-Regulation, start-up and restart now hold 88 % of the time. The start-up
-record costs about 117 s a microsecond under full load, against 100 s in
+Regulation, start-up and restart now hold 87 % of the time. The start-up
+record costs about 110 s a microsecond under full load, against 100 s in
 the previous release, because the replica clamps, the wider stage-2 path
 and the heavier flop add devices and charge. The next cuts lie in the cost
 of a microsecond of whole-circuit record: a clock generator with fewer

@@ -28,7 +28,7 @@ The circuit is hand-written SPICE on the SKY130 PDK under `$PDK_ROOT`, one block
 
 ## 2. Results
 
-The table lists the figures of this release against the specification. Each comes from the CI run of this release (`.ci/run` on a clean clone with an empty HOME, 2026-12-21, 54 minutes, verdicts SIGNOFF PASS for the comparator and the divider and SIGNOFF OPEN for the rail). Whole-rail figures simulate the clock generator, booster and doubler stages as schematics and the comparator and divider as extracted layouts (capacitance only); the comparator and divider rows of their own configurations are on the extracted layout alone. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, resistors high, MIM low) and fast_hot (ff, 1.9 V, 85 C, resistors low, MIM high). Ranges cover both loads and the 8 mismatch samples where the row has them. A mismatch sample at 10 uA is measured over a 1 us window, the nominal record at 10 uA over 2 us and every record without load over 4 us.
+The table lists the figures of this release against the specification. Each comes from the CI run of this release (`.ci/run` on a clean clone with an empty HOME, 2026-12-21, 47 minutes, verdicts SIGNOFF PASS for the comparator and the divider and SIGNOFF OPEN for the rail). Whole-rail figures simulate the clock generator, booster and doubler stages as schematics and the comparator and divider as extracted layouts (capacitance only); the comparator and divider rows of their own configurations are on the extracted layout alone. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, resistors high, MIM low) and fast_hot (ff, 1.9 V, 85 C, resistors low, MIM high). Ranges cover both loads and the 8 mismatch samples where the row has them. A mismatch sample at 10 uA is measured over a 1 us window, the nominal record at 10 uA over 2 us and every record without load over 4 us.
 
 | Figure | Specification | tt | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
