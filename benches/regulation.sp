@@ -12,11 +12,13 @@ tobdoublerail regulation reached from 5.3 V
 .param iload = 10u
 
 *---- record length
-* Without load a toggle comes only every 1 to 2 us, so that record runs
-* 5 us to hold several rest intervals after the first microsecond. With
-* load, a mismatch sample gives only the mean output, which 1 us of about
-* 20 toggles settles, and the nominal record keeps 2 us for the ripple.
-.csparam tstop = {iload > 0 ? (MC_MM_SWITCH > 0 ? 2u : 3u) : 5u}
+* Without load a toggle comes only every 0.5 to 1.3 us, so the nominal
+* record runs 5 us to hold several rest intervals after the first
+* microsecond. A mismatch sample gives only the mean output: 3 us after
+* the first microsecond hold two toggles even at 1.5 us a rest interval.
+* With load the mean settles in 1 us of about 6 toggles, and the nominal
+* record keeps 2 us for the ripple.
+.csparam tstop = {iload > 0 ? (MC_MM_SWITCH > 0 ? 2u : 3u) : (MC_MM_SWITCH > 0 ? 4u : 5u)}
 
 *---- stimulus, EN high throughout
 .param vdd_start = {vdd} en_start = {vdd} en_time = 1u
@@ -31,11 +33,11 @@ tobdoublerail regulation reached from 5.3 V
 .include rest_state.inc
 
 *---- step control
-* A truncation tolerance of 15 takes about a fifth off the CPU time. The
-* nominal records at every corner and load gave the same mean, ripple and
-* supply current within the spread of one decision, and no toggle without
-* a request.
-.options trtol=15
+* A truncation tolerance of 15 takes about a fifth off the CPU time, and
+* device bypass another fifth. The nominal records at every corner and
+* load gave the same mean, ripple and supply current within the spread of
+* one decision, and no toggle without a request.
+.options trtol=15 bypass=1
 
 *---- threshold references
 * Diode-connected 5 V devices at 100 nA per square, outside the IP, give

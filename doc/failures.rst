@@ -703,7 +703,9 @@ Cause
    record with KLU alone showed no toggle without a pump request.
 
 Fix
-   The sign-off runs KLU without device bypass.
+   The sign-off ran KLU without device bypass until the phase flop got
+   heavier nodes (3.3). With them, device bypass came back in the
+   whole-rail decks (7.4).
 
 7.2 Toggles without a pump request in long time steps
 -----------------------------------------------------
@@ -756,4 +758,42 @@ Fix
    regulation records (three corners, both loads) ran with trtol = 15 and
    no toggle without a request, so the regulation deck uses it. The other
    decks keep the default tolerances, because their stress and junction
-   figures are peaks on fast edges. Device bypass stays off.
+   figures are peaks on fast edges.
+
+7.4 Looser step control after the flop fix
+------------------------------------------
+
+Seen
+   With the heavier flop nodes, each CPU lever was run again on single
+   records of their own (schematic pump, drawn comparator and divider, one
+   ngspice thread, an otherwise quiet machine).
+
+   * Device bypass: regulation without load took 160 against 199 s of CPU
+     at tt, 154 s at fast_hot and 175 s at slow_cold, with no toggle
+     without a request, means within 0.5 mV and ripple within 0.6 mV of the
+     CI run. At 10 uA and tt, 126 against 153 s, 5.5054 against 5.5051 V.
+     Start-up at slow_cold with 10 uA took 665 against 900 s, peak 5.5105
+     V, gate stress 3.483 against 3.486 V, junction 1.251 against 1.248 V
+     and settling 3.800 us in both. Restart from 3.0 V at slow_cold, 488
+     against 650 s, gate stress 4.224 against 4.232 V. Load step at tt,
+     200 against 281 s, lowest and highest output within 0.3 mV.
+   * A step limit of 2 ns: regulation without load at fast_hot toggled
+     once with PUMP low (2.52 us), in a 1.7 ns step that held the capture
+     edge; at tt with 10 uA the ripple read 28.7 against 24.9 mV.
+   * No step limit (1 ns, the print step): 15 % less CPU at tt without
+     load, and the mean moved by 1.9 mV.
+   * trtol = 15 in the start-up deck: 529 against 900 s at slow_cold, but
+     the gate stress read 4.51 V at a booster plate driver against 3.49 V.
+   * rshunt, vntol and abstol changed the CPU time of a 1 us record by
+     less than the spread between repeated runs.
+
+Cause
+   The flop's 20 fF nodes are well over the charge tolerance, so bypass
+   no longer hides a flip within a 0.5 ns step. A step several times
+   longer still lets the Newton iteration settle the flop in its other
+   state, and fast stress peaks need the default truncation tolerance.
+
+Fix
+   The regulation, start-up, restart and load-step decks run with device
+   bypass. The step limit stays at 0.5 ns, and trtol = 15 stays in the
+   regulation deck alone.

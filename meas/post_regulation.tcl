@@ -24,7 +24,7 @@ if {$to < 2e-6} {
 #---- toggles
 # A toggle is any edge of the stage-1 plate phase PA. Without load the
 # dividers drain about 21 mV a microsecond against packets of 10 to 30 mV,
-# so the 4 us window holds two to nine toggles. It must hold at least
+# so a window of 3 or 4 us holds two to nine toggles. It must hold at least
 # two, one whole rest interval, or the figures would stand on a pump that
 # never ran.
 set toggles {}
