@@ -62,6 +62,9 @@ foreach {phase gate plate} {v(ga2) v(xstage.pga) v(cka2) v(gb2) v(xstage.pgb) v(
             if {$t >= $cut} continue
             set t
         }]
+        if {[llength $phase_times] == 0} {
+            error "post_doubler: $phase has no $edge edge before the last 10 ns"
+        }
         set last [lindex $phase_times end]
         set gate_times [lmap t [meas::crossings $times [column $gate] $mid $gate_edge] {
             if {$t >= $last + 25e-9} continue
