@@ -1,27 +1,34 @@
 *------------------------------------------------------------------------------
 * booster.spice  level-up clock booster for the second doubler stage
 *------------------------------------------------------------------------------
-* Four equal lifts take the stage-1 plate phases PA/PB and gate phases GA/GB
-* from 0..VDD to 0..VHI. Every lift has the same chain, scaled only at its
-* output, so plate and gate phases keep the four-phase order.
+* Four lifts take the stage-1 plate phases PA/PB and gate phases GA/GB from
+* 0..VDD to 0..VHI. They share one chain, scaled at its output and held by
+* a middle inverter whose lengths set each lift's rising and falling delay.
 .subckt booster PA PB GA GB CKA2 CKB2 GA2 GB2 VHI VDD VSS
 
 *---- plate phases
-* 48 um output PMOS and 16 um NMOS swing a stage-2 plate in about 0.2 ns
+* 96 um output PMOS and 16 um NMOS swing a stage-2 plate in about 0.15 ns
 * (10 to 90 %, slow_cold, doubler bench). The 4 pF flying capacitor floats
 * while both its switches are open, so the edge sees mostly its bottom
 * plate. The output PMOS then carries the transfer in series with the
-* stage-2 switch, about 140 Ohm against the switch's 180 Ohm at slow_cold.
-* Width here costs more packet per Ohm than switch width does, because its
-* gate charge is drawn from V1.
-xplata PA CKA2 VHI VDD VSS booster_lift wpo=48 wno=16 wpd=6 wnd=3
-xplatb PB CKB2 VHI VDD VSS booster_lift wpo=48 wno=16 wpd=6 wnd=3
+* stage-2 switch, about 140 Ohm against the switch's 240 Ohm at ss, 1.7 V,
+* 85 C (260 Ohm at 48 um). Its gate and 12 um driver draw about 0.5 pC more
+* from V1 per toggle than at 48 um. Both edges take the same 1.45 um hold,
+* so the falling plate leads the rising one by about a tap.
+xplata PA CKA2 VHI VDD VSS booster_lift wpo=96 wno=16 wpd=12 wnd=3 lrise=1.45 lfall=1.45
+xplatb PB CKB2 VHI VDD VSS booster_lift wpo=96 wno=16 wpd=12 wnd=3 lrise=1.45 lfall=1.45
 
 *---- gate phases
 * The stage-2 level-up stage loads each gate phase with about 0.1 pF: the
 * 50 fF coupling capacitor, the complement inverter and a pull-down gate.
-xgatea GA GA2  VHI VDD VSS booster_lift wpo=8  wno=4  wpd=2 wnd=1
-xgateb GB GB2  VHI VDD VSS booster_lift wpo=8  wno=4  wpd=2 wnd=1
+* A rising gate phase closes a stage-2 switch and starts the transfer, so
+* it takes the plates' 1.45 um hold, and its lighter output makes it about
+* 0.5 ns quicker than a rising plate. A falling gate phase keeps the 2 um
+* hold. A switch opened any earlier kicks VOUT before the PA edge at which
+* the doubler bench ends the previous transfer window, and at fast_hot the
+* kick would be read as the end of that transfer.
+xgatea GA GA2  VHI VDD VSS booster_lift wpo=8  wno=4  wpd=2 wnd=1 lrise=1.45 lfall=2
+xgateb GB GB2  VHI VDD VSS booster_lift wpo=8  wno=4  wpd=2 wnd=1 lrise=1.45 lfall=2
 
 *---- wire loads
 cwa    CKA2 VSS 15f
@@ -34,15 +41,19 @@ cwgb   GB2  VSS 10f
 *------------------------------------------------------------------------------
 * One lift: complement, cross-coupled level shifter, break-before-make driver
 *------------------------------------------------------------------------------
-.subckt booster_lift IN OUT VHI VDD VSS wpo=40 wno=16 wpd=6 wnd=3
+.subckt booster_lift IN OUT VHI VDD VSS wpo=40 wno=16 wpd=6 wnd=3 lrise=2 lfall=2
 
 *---- input delay and complement on VDD
-* The long-channel middle inverter holds the lifted plate back about 2 ns,
-* until the stage-1 transfer switch that feeds VHI has closed.
+* The long-channel middle inverter holds each lift back. Its PMOS (lrise)
+* times a rising output and its NMOS (lfall) a falling one. With 1.45 um a
+* stage-2 plate rises about when the stage-1 switch that feeds VHI closes,
+* and the stage-2 switch closes 0.8 to 1.5 ns after it (stage1 and doubler
+* benches, fast_hot and slow_hot_low), so stage 1 is already refilling V1
+* when the stage-2 transfer draws on it.
 xmi1   inb  IN   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmi2   inb  IN   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmi3   ind  inb  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmi4   ind  inb  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=2    ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmi3   ind  inb  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5  w=1    l={lrise} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmi4   ind  inb  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l={lfall} ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmi5   indb ind  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmi6   indb ind  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 

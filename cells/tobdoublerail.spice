@@ -20,7 +20,7 @@ xbooster PA PB GA GB CKA2 CKB2 GA2 GB2 V1 VDD VSS  booster
 
 *---- stage 2, V1 to VOUT
 * A quarter of stage 1 in capacitance and half in NMOS width. The 48 um
-* PMOS and the booster's 48 um plate driver end a transfer 24.9 ns after
+* PMOS and the booster's 96 um plate driver end a transfer 22.6 ns after
 * the CLK edge at slow_cold, before the next strobe. The complement latch
 * node carries less load than the kicked one, so it takes the smaller
 * coupling (cupb 3 against cup 5) to keep both kicks inside the latch
