@@ -358,7 +358,7 @@ Cause
    only 2 VDD - V1 below the low level, about 0.4 V.
 
 Attempts
-   Three are recorded, each on the schematic. The row stays missed and
+   Four are recorded, each on the schematic. The rows stay missed and
    listed.
 
    1. The first cut: transfer PMOS n-wells switched to the higher of node
@@ -377,6 +377,17 @@ Attempts
       with 10 uA, at the stage-2 latch nodes, with the stage-1 drain at 0.27
       to 0.41 V (startup runs of their own, 2026-12-21).
 
+   4. The stage-2 latch's coupling plates driven through transmission
+      gates that pass the whole gate phase only above a span of 1.6 to
+      1.8 V (an NMOS sense with its body on VSS and its source on VLO),
+      and below it a swing that grows with the span. The doubler bench
+      held (transfer end 24.9 ns at slow_cold, reverse charge 3.67 %), but
+      the start-up at tt with 10 uA stalled near 4.0 V from 2.4 to 6.3 us
+      and a restart from 3.0 V at slow_cold stayed near 4.0 V for the
+      whole record. The junction figure stayed at 1.16 V at tt and read
+      0.75 V after the restart (startup and restart runs of their own,
+      2026-12-21). Not taken.
+
    A larger well coupling traded the drain junction for the source
    junction: the rising node lifts the well over VIN before the selector to
    VIN conducts (0.65 V at fast_hot with a 4 um plate in stage 2).
@@ -388,8 +399,15 @@ Analysis
    below 0.4 V (a native 5 V NMOS diode passes 1 to 2 uA at 0.45 to 0.55 V,
    against tens of microamperes of kick current). A kick that scales with
    the span, or kicks held off until the span exceeds about 1.5 V, would
-   remove it; the second needs a DC-defined stage-2 latch first. Neither is
-   built, so the row is not claimed out of reach.
+   remove it; the second needs a DC-defined stage-2 latch first. Attempt
+   4 showed that the full kick is what flips the stage-2 latch between
+   about 1.0 and 1.5 V of span, where its replica clamps do not yet hold
+   it, so a kick held off there stalls the pump instead. It also left the
+   junction figure where it was, so part of the overshoot comes from
+   elsewhere (the power-up before the sense settles, or coupling other
+   than the latch plates), which a record of the latch nodes against time
+   would show. A latch held at DC down to about 1 V of span is the next
+   step, so the rows are not claimed out of reach.
 
 4.2 Reverse charge at slow_cold
 -------------------------------
@@ -499,17 +517,42 @@ Seen
    85 C and 26.8 ns at ss, 1.7 V, -20 C with MIM high (make crossings).
 
 Cause
-   Not traced run by run. The four steps and the transfer all run on slow
-   transistors there, and at 85 C the switch resistance rises as well.
-   The booster's rising lift
-   is about 0.85 ns slower than its falling one at slow_cold, so the step
-   from one stage-2 plate falling to the other rising takes 2.5 ns against
-   the plan's 1 to 2 ns.
+   At ss, 1.7 V, 85 C the stage-2 switch closes 19.6 ns after the CLK
+   edge, as at slow_cold, but the transfer then takes 7.6 ns to fall to
+   2 % of its peak against 5.2 ns at slow_cold. At 85 C the booster's
+   48 um plate PMOS is about 260 Ohm in series with about 240 Ohm of
+   switch. The four lifts also took 4.4 to 5.1 ns against the plan's 2 to
+   4 ns, 1.6 to 2.4 ns of it in the long-channel middle inverter, and the
+   rising lift was 0.97 ns slower than the falling one at slow_cold.
+
+Attempts
+   Each was run on the doubler bench (schematic), the transfer end given
+   at ss, 1.7 V, 85 C.
+
+   1. The middle-inverter PMOS of every lift 2 um wide instead of 1 um,
+      to balance the lifts: 26.0 ns, but a rising plate now came before
+      the other had fallen and 28.5 % of the packet flowed back.
+   2. A 96 um plate PMOS with a 12 um driver: 25.7 ns, the transfer
+      itself 6.0 ns.
+   3. A 144 um plate PMOS: 25.2 ns, and the switch closed only 0.95 ns
+      after its plate.
+   4. Attempt 2 with a 1 um hold in every lift: 23.6 ns, but the plate
+      step shrank to 0.93 ns.
+   5. to 8. Attempt 2 with separate rising and falling holds, 1.0 to
+      1.5 um: 23.8 to 24.6 ns, each losing either the close lag, the
+      open lead at slow_cold or the plate step at the slow crossings.
 
 Fix
-   None yet; the crossing row is listed. Balancing the booster's rising
-   and falling lifts would shorten the step without charge cost, but it
-   would also bring the fast_hot step, 1.25 ns now, under 1 ns.
+   Attempt 2 with a hold of 1.45 um for both plate edges and the rising
+   gate phase, and 2 um for the falling gate phase. The transfer ends
+   24.5 ns after its edge at ss, 1.7 V, 85 C, 24.2 ns at ss, -20 C with
+   MIM high and 22.6 ns at slow_cold, and the reverse charge stays under
+   3.8 %. The larger driver draws about 0.5 pC more from V1 a toggle, so
+   the supply current at 10 uA rises (slow_cold 169.7 to 191.8 uA, single
+   regulation runs). The falling gate phase keeps 2 um because a faster
+   one puts the next toggle's switch-opening kick inside the window in
+   which the doubler bench measures this transfer (0.09 ns after its end
+   at fast_hot).
 
 5. Layout
 =========
