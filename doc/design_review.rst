@@ -331,13 +331,12 @@ clean clone (section 4).
 
 Each block's shortest bench ran once at the crossings of the
 specification's ranges, outside CI, with ``make crossings`` on 2026-12-21
-after the changes of this release (schematic, nominal devices, 30
+after the booster change of this release (schematic, nominal devices, 30
 mismatch samples for the offset). The corners were fast_hot_low (ff,
 1.7 V, 85 C), slow_hot_low (ss, 1.7 V, 85 C), slow_passives_fast (ss,
 1.7 V, -20 C, resistors low, MIM high) and fast_passives_slow (ff, 1.9 V,
-85 C, resistors high, MIM low). The stage-2 transfer end is new in the
-table. It is missed at the two slow crossings and listed (failure note
-4.7); every other row was met. The table gives the range over the four
+85 C, resistors high, MIM low). Every row was met, the stage-2 transfer
+end included (failure note 4.7). The table gives the range over the four
 crossings.
 
 .. list-table::
@@ -358,11 +357,11 @@ crossings.
    * - Reverse charge through a stage-2 switch (%)
      - doubler
      - 5 or less
-     - 1.16 to 3.20
+     - 1.20 to 3.26
    * - Stage-2 transfer end after its CLK edge (ns)
      - doubler
      - 25 or less
-     - 20.9 to 27.3 (26.8 at slow_passives_fast, 27.3 at slow_hot_low)
+     - 19.1 to 24.5 (24.5 at slow_hot_low)
    * - Stage-1 level-up flips missed, V1 at 1.7 to 3.8 V
      - stage1
      - 0
