@@ -49,7 +49,7 @@ xvtp   vtp   vtp   0     0     sky130_fd_pr__pfet_g5v0d10v5  w=20 l=0.5 ad=5.8 a
 
 .control
 set num_threads=1
-save v(vout) v(xdut.v1) i(vdd) v(vtn) v(vtp) v(xdut.pa) v(xdut.pump)
+save v(vout) v(xdut.v1) i(vdd) v(vtn) v(vtp) v(xdut.pa) v(xdut.pump) v(xdut.xclkgen.capture)
 +    v(xdut.ga1) v(xdut.gb1) v(xdut.cka1) v(xdut.ckb1)
 +    v(xdut.ga2) v(xdut.gb2) v(xdut.cka2) v(xdut.ckb2)
 +    v(xdut.xstage1.fa) v(xdut.xstage1.fb) v(xdut.xstage1.pga) v(xdut.xstage1.pgb)
@@ -62,7 +62,7 @@ tran 1n $&tstop 0 0.5n
 
 set wr_singlescale
 set wr_vecnames
-wrdata regulation.dat v(vout) v(xdut.v1) i(vdd) v(vtn) v(vtp) v(xdut.pa) v(xdut.pump)
+wrdata regulation.dat v(vout) v(xdut.v1) i(vdd) v(vtn) v(vtp) v(xdut.pa) v(xdut.pump) v(xdut.xclkgen.capture)
 +    v(xdut.ga1) v(xdut.gb1) v(xdut.cka1) v(xdut.ckb1)
 +    v(xdut.ga2) v(xdut.gb2) v(xdut.cka2) v(xdut.ckb2)
 +    v(xdut.xstage1.fa) v(xdut.xstage1.fb) v(xdut.xstage1.pga) v(xdut.xstage1.pgb)

@@ -40,13 +40,18 @@ if {[llength $toggles] < 2} {
 }
 
 #---- requests
-# The phase may move only on a pump request. A toggle with PUMP low means
-# the phase flop changed state by itself, and no figure of the record holds.
-set unrequested [meas::unrequested $times [column v(xdut.pa)] [column v(xdut.pump)] [expr {$vdd / 2}]]
+# The phase may move only on a pump request. A toggle with PUMP low at its
+# capture edge means the phase flop changed state by itself, and no figure
+# of the record holds. A decision that comes after the capture edge leaves
+# the previous one on PUMP for that toggle; those are counted.
+set capture [column v(xdut.xclkgen.capture)]
+set unrequested [meas::unrequested $times [column v(xdut.pa)] [column v(xdut.pump)] $capture [expr {$vdd / 2}]]
 puts "unrequested_toggles = [llength $unrequested]"
 if {[llength $unrequested] > 0} {
     error "post_regulation: toggles without a pump request at [join $unrequested {, }] s"
 }
+set late [meas::late_requests $times [column v(xdut.pa)] [column v(xdut.pump)] $capture [expr {$vdd / 2}]]
+puts "late_decisions = [llength $late]"
 
 #---- output
 set vout [column v(vout)]

@@ -94,16 +94,47 @@ proc meas::crossings {times values threshold {direction either}} {
     return $result
 }
 
-# Crossings of phase, either way, at which request lies under threshold:
-# toggles that no request asked for.
-proc meas::unrequested {times phase request threshold} {
+# Crossings of phase, either way, whose request lay under threshold at the
+# last rising capture edge before them: toggles that no request asked for.
+# A decision later than the capture leaves the earlier one on request, and
+# the flop acts on that, so the request is read at the capture edge.
+proc meas::unrequested {times phase request capture threshold} {
+    set edges [meas::crossings $times $capture $threshold rise]
     set found {}
     foreach time [meas::crossings $times $phase $threshold] {
-        if {[meas::value_at $times $request $time] < $threshold} {
+        set taken [meas::capture_before $edges $time]
+        if {[meas::value_at $times $request $taken] < $threshold} {
             lappend found $time
         }
     }
     return $found
+}
+
+# Crossings of phase asked for at their capture edge whose request had
+# fallen by the toggle itself: decisions that came after the capture.
+proc meas::late_requests {times phase request capture threshold} {
+    set edges [meas::crossings $times $capture $threshold rise]
+    set found {}
+    foreach time [meas::crossings $times $phase $threshold] {
+        set taken [meas::capture_before $edges $time]
+        if {[meas::value_at $times $request $taken] >= $threshold
+                && [meas::value_at $times $request $time] < $threshold} {
+            lappend found $time
+        }
+    }
+    return $found
+}
+
+# The last of the capture edges before time.
+proc meas::capture_before {edges time} {
+    set before [lmap edge $edges {
+        if {$edge >= $time} continue
+        set edge
+    }]
+    if {[llength $before] == 0} {
+        error "capture_before: no rising capture edge before $time s"
+    }
+    return [lindex $before end]
 }
 
 # Pairs {time edge} between sample indices first and last.

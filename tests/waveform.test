@@ -159,17 +159,26 @@ set record  [meas::read_record [case requests.dat]]
 set times   [meas::times $record]
 set phase   [meas::column $record v(xdut.pa)]
 set request [meas::column $record v(xdut.pump)]
+set capture [meas::column $record v(xdut.xclkgen.capture)]
 
 test waveform-5.1 {the toggle at 100 ns has no request} -body {
-    meas::unrequested $times $phase $request 0.9
+    meas::unrequested $times $phase $request $capture 0.9
 } -match within -result {100e-9 0.2e-9}
 
 test waveform-5.2 {a request held high covers every toggle} -body {
-    meas::unrequested $times $phase [lrepeat [llength $times] 1.8] 0.9
+    meas::unrequested $times $phase [lrepeat [llength $times] 1.8] $capture 0.9
 } -result {}
 
-test waveform-5.3 {a request held low leaves all three toggles} -body {
-    llength [meas::unrequested $times $phase [lrepeat [llength $times] 0.0] 0.9]
-} -result 3
+test waveform-5.3 {a request held low leaves all four toggles} -body {
+    llength [meas::unrequested $times $phase [lrepeat [llength $times] 0.0] $capture 0.9]
+} -result 4
+
+test waveform-5.4 {a request that falls between capture and toggle is late} -body {
+    meas::late_requests $times $phase $request $capture 0.9
+} -match within -result {240e-9 0.2e-9}
+
+test waveform-5.5 {a toggle with no capture edge before it fails} -body {
+    meas::unrequested $times $phase $request [lrepeat [llength $times] 0.0] 0.9
+} -returnCodes error -match glob -result {capture_before: no rising capture edge before *}
 
 cleanupTests

@@ -356,13 +356,24 @@ startup stalled.dat 4.5
 
 #---- pump requests
 
-# PA toggles at 20, 100 and 160 ns. PUMP is high from 5 to 60 ns and from
-# 140 to 200 ns, so the toggle at 100 ns has no request.
-set phase   {0 0 19.9e-9 0 20.1e-9 1.8 99.9e-9 1.8 100.1e-9 0 159.9e-9 0 160.1e-9 1.8 200e-9 1.8}
-set request {0 0 4.9e-9 0 5.1e-9 1.8 59.9e-9 1.8 60.1e-9 0 139.9e-9 0 140.1e-9 1.8 200e-9 1.8}
-set breakpoints [lsort -real -unique [concat [lmap {t v} $phase {set t}] [lmap {t v} $request {set t}]]]
+# PA toggles at 20, 100, 160 and 240 ns, each 5 ns after a capture edge.
+# PUMP is high from 5 to 60 ns and from 140 to 237 ns, so the toggle at
+# 100 ns has no request, and the one at 240 ns was asked for at its capture
+# edge although PUMP has fallen by the toggle.
+set phase   {0 0 19.9e-9 0 20.1e-9 1.8 99.9e-9 1.8 100.1e-9 0 159.9e-9 0 160.1e-9 1.8
+    239.9e-9 1.8 240.1e-9 0 260e-9 0}
+set request {0 0 4.9e-9 0 5.1e-9 1.8 59.9e-9 1.8 60.1e-9 0 139.9e-9 0 140.1e-9 1.8
+    236.9e-9 1.8 237.1e-9 0 260e-9 0}
+set capture {0 0}
+foreach edge {15e-9 95e-9 155e-9 235e-9} {
+    lappend capture [expr {$edge - 0.1e-9}] 0 [expr {$edge + 0.1e-9}] 1.8 \
+        [expr {$edge + 2e-9}] 1.8 [expr {$edge + 2.2e-9}] 0
+}
+lappend capture 260e-9 0
+set breakpoints [lsort -real -unique [concat [lmap {t v} $phase {set t}] \
+    [lmap {t v} $request {set t}] [lmap {t v} $capture {set t}]]]
 set rows {}
 foreach t [timeline $breakpoints 0.5e-9 2e-9] {
-    lappend rows [list $t [pwl $phase $t] [pwl $request $t]]
+    lappend rows [list $t [pwl $phase $t] [pwl $request $t] [pwl $capture $t]]
 }
-write_record requests.dat {time v(xdut.pa) v(xdut.pump)} $rows
+write_record requests.dat {time v(xdut.pa) v(xdut.pump) v(xdut.xclkgen.capture)} $rows
