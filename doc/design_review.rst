@@ -141,10 +141,10 @@ clone of the first cut.
 
 The first cut was read at review as a designer would, and its whole-circuit
 records were read too. The plan was reviewed a second time from the
-specification alone (P1 to P4). Runs at the review added W1 to W3, and
-runs of this release W4 and W5. The table keeps each finding with the run
-that covers it. Block runs are named
-by bench and corner; "CI run" is the sign-off run of this release on a
+specification alone (P1 to P4). Runs at the review added W1 to W3, runs
+of the previous release W4 and W5, and runs of this one W6. The table
+keeps each finding with the run that covers it. Block runs are named by
+bench and corner; "CI run" is the sign-off run of this release on a
 clean clone (section 4).
 
 .. list-table::
@@ -169,8 +169,8 @@ clean clone (section 4).
      - divider bench, row fb_error (0.5 %) of the divider's configuration:
        0.087, 0.092 and 0.071 % extracted at tt, slow_cold and fast_hot.
        Rows startup_peak (5.665 V) and startup_final (5.335 to 5.665 V) at
-       0 and 10 uA, every corner, CI run: peaks 5.508 to 5.531 V, final
-       means 5.501 to 5.515 V.
+       0 and 10 uA, every corner, CI run: peaks 5.508 to 5.529 V, final
+       means 5.499 to 5.515 V.
    * - W2
      - The regulation deck started in a resting state that the loop never
        reaches by itself: records that reached regulation from a start-up
@@ -180,10 +180,10 @@ clean clone (section 4).
        the loop pumps up by itself before the window opens at 1 us. The
        start-up record prints its last-2-us mean and ripple beside it.
      - CI run, nominal devices, regulation against the last 2 us of
-       startup: 5.505 and 5.507 V, 24.9 and 24.8 mV (tt, 10 uA); 5.509 and
-       5.510 V, 22.7 and 22.9 mV (tt, no load); 5.503 and 5.503 V, 13.7 and
-       13.5 mV (slow_cold, no load); 5.511 and 5.512 V, 35.0 and 35.8 mV
-       (fast_hot, 10 uA). Means agree within 2 mV and ripple within 3 %.
+       startup: 5.505 and 5.506 V, 23.9 and 24.0 mV (tt, 10 uA); 5.508 and
+       5.508 V, 22.0 and 21.8 mV (tt, no load); 5.504 and 5.502 V, 13.2 and
+       12.7 mV (slow_cold, no load); 5.511 and 5.511 V, 32.2 and 33.5 mV
+       (fast_hot, 10 uA). Means agree within 2 mV and ripple within 4 %.
        The previous release read 55.6 against 43.0 mV at fast_hot, a record
        with two packets back to back.
    * - D1
@@ -239,9 +239,10 @@ clean clone (section 4).
      - The stage takes its gate-phase and level-up supplies on ports of
        their own (VPHASE, VDRIVE), so the bench meters each switch pair
        alone and prints the drive charge as driver_pc.
-     - doubler bench, row reverse_charge (5 %), CI run: 3.66 % at
-       slow_cold, 1.67 % at tt and 0.95 % at fast_hot, 10 uA, with the
-       wider stage-2 switches (P2); driver_pc 0.32, 0.27 and 0.22 pC.
+     - doubler bench, row reverse_charge (5 %), CI run: 3.80 % at
+       slow_cold, 1.71 % at tt and 0.98 % at fast_hot, 10 uA, with the
+       wider stage-2 switches and booster plate drivers (P2); driver_pc
+       0.32, 0.27 and 0.22 pC.
    * - P2
      - A doubler's level-up delays only the gate phase, so a plate could
        fall before its PMOS opened.
@@ -255,12 +256,14 @@ clean clone (section 4).
        before) brought the end to 23.8 ns at slow_cold in a block run.
        They cost 8 % of the packet at slow_cold with 10 uA (8.18 to
        7.52 mV) and raise the reverse charge there to 3.66 %.
-     - stage1 and doubler benches at slow_cold, CI run of the doubler
-       bench (settle_ns): 24.9, 22.8 and 22.8 ns at slow_cold, tt and
-       fast_hot, with the heavier phase flop (W4) and the buffered clock
-       (W5). The order holds and the transfer ends before the next strobe,
-       by only 0.1 ns at slow_cold. At the two slow crossings it ends 1.8
-       and 2.3 ns after the strobe (section 3), which is listed.
+     - stage1 and doubler benches at slow_cold. With 48 um plate drivers
+       the transfer ended 24.9 ns after its edge at slow_cold and 1.8 and
+       2.3 ns after the strobe at the two slow crossings. 96 um plate
+       drivers with separate rising and falling holds in the booster's
+       lifts (failure note 4.7) end it at 22.6, 20.7 and 20.7 ns at
+       slow_cold, tt and fast_hot (CI run of the doubler bench) and at
+       most 24.5 ns at the crossings (section 3). They raise the supply
+       current at 10 uA (slow_cold 189.6 against 169.7 uA, CI runs).
    * - P3
      - A no-load regulation record started at 5.5 V passed with a dead pump,
        and its supply current could miss whole packets.
@@ -268,10 +271,10 @@ clean clone (section 4).
      - Records start at 5.3 V, the no-load record runs 5 us, a window with
        fewer than two toggles (one whole rest interval) fails, and the
        supply current is averaged over whole toggle intervals.
-     - regulation bench, CI run: 3 to 23 toggles in the window over every
-       corner, load and sample, the fewest (3 or 4) at fast_hot, where
-       packets are largest, both without load and in the 1 us window of a
-       mismatch sample at 10 uA.
+     - regulation bench, CI run: 2 to 26 toggles in the window over every
+       corner, load and sample, the fewest at fast_hot, where packets are
+       largest: 2 in four of its mismatch samples without load (3 us
+       window) and 3 or 4 in the 1 us window of a sample at 10 uA.
    * - P4
      - The n-well selector gated by VOUT was expected to stay off while a
        flying node runs above VOUT, forward-biasing the transfer PMOS drain.
@@ -291,8 +294,8 @@ clean clone (section 4).
        require, consistent with EN at the start. The restart deck runs from
        a long pause (VOUT 3.0 V, V1 2.6 V) and a short one (5.4 V, 3.5 V).
      - restart bench at both pauses, every corner, CI run: final means
-       5.501 to 5.513 V, gate stress at most 4.48 V (the first cut read
-       5.15 V), junctions 0.55 to 0.89 V (listed under the junction rows).
+       5.501 to 5.512 V, gate stress at most 4.44 V (the first cut read
+       5.15 V), junctions 0.51 to 0.89 V (listed under the junction rows).
    * - W3
      - The start-up load drew 10 uA from an unpowered rail; VNH2 drew
        2.6 uA from VOUT; size comments were stale.
@@ -309,7 +312,8 @@ clean clone (section 4).
      - serious (for every record)
      - Each flop node carries 20 fF, so ngspice's charge-based step
        control sees a flip. The regulation record saves PUMP and fails on
-       any toggle without a request, over the whole record.
+       any toggle without a request at its capture edge (W6), over the
+       whole record.
      - Measurement tests on a record with one unrequested toggle. Before
        the fix the nominal record at fast_hot without load failed the new
        check at 0.215 us; after it, the six nominal regulation records
@@ -325,6 +329,21 @@ clean clone (section 4).
      - doubler and stage1 benches at slow_cold and the regulation records
        at slow_cold and fast_hot with 10 uA after the rename (section 2,
        P2, and the CI run).
+   * - W6
+     - With FB within a fraction of a millivolt of VREF, the comparator
+       decided 10.8 ns after its CLK edge at slow_cold, after the capture
+       edge, and the phase toggled on the previous decision still on PUMP.
+       The request check, which read PUMP at the toggle, failed two
+       mismatch samples (failure note 6.5).
+     - moderate (one packet when the comparator cannot tell)
+     - The check reads PUMP at the capture edge that took the toggle and
+       prints such toggles as late_decisions. The capture stays where it
+       is: a later one would push the stage-2 transfer past the next
+       strobe at the slow crossings.
+     - Samples 1 to 3 at slow_cold with 10 uA rerun: no toggle without a
+       request, one late decision in samples 2 and 3. Measurement tests
+       on a generated record with a late decision. CI run: every
+       regulation record.
 
 3. Crossings
 ============
@@ -382,56 +401,59 @@ crossings.
 4. Simulation cost
 ==================
 
-The whole circuit holds about 510 MOSFETs, 268 of them in the clock
-generator. Before this release, the first microsecond of the regulation
-record at tt with 10 uA (pumping at every decision) took 79 s of CPU on
-its own: 4,079 accepted and 1,159 rejected time points and 24,230 Newton
-iterations, 60 s of them in device evaluation (ngspice rusage, KLU). The
-clock generator sets most of the time points, about 14 around each CLK
-edge and 50 while a toggle runs through the sequencer, the drivers and
-the booster, and the 0.5 ns step limit fills the quiet stretches.
+The whole circuit holds about 510 MOSFETs: 268 in the clock generator,
+104 in the booster's four lifts and about 60 in the two doublers. The
+first microsecond of the regulation record at tt with 10 uA took 44 s of
+CPU with device bypass (ngspice rusage, one thread, a quiet machine):
+3,037 accepted and 383 rejected time points, 18,866 Newton iterations,
+30 s of it in device evaluation and 7.5 s in factoring. That is 1.57 ms
+of device evaluation an iteration. The clock generator alone (clkgen
+bench, tt, the same step control) takes 0.51 ms an iteration, a third
+of the whole; the other two thirds go to the 240 devices of the booster,
+the doublers and the comparator, mostly 5 V devices, whose evaluation
+costs about twice as much each. The 0.5 ns step limit sets 2,000 of the
+3,037 time points, and 10,000 of about 12,700 in a 5 us record without
+load, in which the loop only decides at each CLK edge.
 
-This release cut the cost as follows. Each change was checked against the
-figures of the longer or tighter record it replaced.
+This release cut the cost as follows. Each change was checked against
+the figures of the record it replaced (failure note 7.4).
 
 .. list-table::
    :header-rows: 1
 
    * - Change
      - Check
-   * - The offset bench finds the trip point on a search ramp of 2 mV a
-       decision and measures it on the old 20 mV/us ramp over 7 mV around
-       it: 3.6 s a run against 14.8 s.
-     - 18 samples at the three corners, old against new bench on the
-       extracted comparator: every offset within 0.21 mV, sigma at tt over
-       10 samples 2.263 against 2.259 mV.
-   * - Start-up records 8 us (from 10) and restart records 6 us (from 7).
-     - slow_cold, 10 uA: settling 3.748 us and final mean 5.4992 V in both
-       start-up records; restart from 3.0 V 2.373 us and 5.5013 against
-       5.5010 V.
-   * - A mismatch sample with load runs 2 us, since it gives only the mean
-       output. The nominal record keeps 3 us for the ripple.
-     - tt, two samples: 5 toggles in the 1 us window, means 5.4995 and
-       5.5134 V.
-   * - The regulation deck runs with trtol 15, about a fifth less CPU,
-       once the phase flop could no longer flip unseen (W4).
-     - Six nominal records (three corners, both loads, schematic pump):
-       means within 3.1 mV of the default tolerance or of the previous CI
-       run, no toggle without a request.
+   * - Device bypass in the regulation, start-up, restart and load-step
+       decks, now that the phase flop's nodes are over the charge
+       tolerance (W4): a fifth to a quarter less CPU.
+     - Regulation without load at the three corners and with 10 uA at
+       tt: no toggle without a request, means within 0.5 mV, ripple
+       within 0.6 mV. Start-up at slow_cold with 10 uA: gate stress
+       3.483 against 3.486 V, settling 3.800 us in both. Restart from
+       3.0 V at slow_cold: gate stress 4.224 against 4.232 V. Load step
+       at tt: within 0.3 mV.
+   * - A mismatch sample without load runs 4 us (from 5). It gives only
+       the mean output.
+     - The 24 samples of the previous CI run: the mean from 1 to 3 us
+       lies within 2 mV of the mean from 1 to 5 us, and every sample
+       holds at least two toggles by 3.5 us. fast_hot, two samples at
+       4 us: three toggles each, means within 1 mV of the 5 us records.
 
-Tried and not taken: device bypass (7.1), trtol 15 in the decks whose
-stress and junction figures are peaks on fast edges, a smaller charge
-tolerance (more time points, 7.3), Gear integration (1.8 times the
-iterations) and ngspice's newtrunc option, which changed nothing.
+Tried and not taken: a step limit of 2 ns (a toggle without a request at
+fast_hot, ripple 15 % high at tt) or 1 ns (means moved 1.9 mV), trtol 15
+in the start-up deck (gate stress 4.51 against 3.49 V), the options
+rshunt, vntol and abstol (no change beyond the spread of repeated runs),
+and from the previous release a smaller charge tolerance, Gear
+integration and newtrunc.
 
-The CI run of this release took 47 minutes from start to end on eight
-cores and 339 CPU minutes (user time of ``.ci/run``), against 74 minutes
-and 495 CPU minutes for the previous release. An earlier run of the same
-circuits, on a machine that was also running other work, took 54 minutes
-and 375 CPU minutes with the same figures. The aim of 40 minutes and 200
-CPU minutes is not met. The table gives each bench's share, from the
+The CI run of this release took 37 minutes from start to end on eight
+cores and 273 CPU minutes (user time of ``.ci/run``), against 47 minutes
+and 339 CPU minutes for the previous release. A first run of the same
+release, which failed two mismatch samples on the request check before
+it moved to the capture edge (W6), took 39 minutes and 274 CPU minutes. The aim of 40 minutes is met; the aim of
+200 CPU minutes is not. The table gives each bench's share, from the
 start and end of each simulation, with eight runs at a time, so these
-wall times (350 minutes in all) run above the CPU time.
+wall times (276 minutes in all) run a little above the CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -442,55 +464,55 @@ wall times (350 minutes in all) run above the CPU time.
      - Time per run, mean (longest)
      - Time in all
    * - rail, regulation
-     - 3 us at 10 uA (2 us for a mismatch sample), 5 us without load
+     - 3 us at 10 uA (2 us for a mismatch sample), 5 us without load (4 us
+       for a mismatch sample)
      - 54
-     - 184 s (305 s, tt without load)
-     - 166 min
+     - 142 s (205 s, tt without load)
+     - 128 min
    * - rail, startup
      - 8 us
      - 6
-     - 883 s (1073 s, slow_cold, 10 uA)
-     - 88 min
+     - 661 s (850 s, slow_cold, 10 uA)
+     - 66 min
    * - rail, restart
      - 6 us
      - 6
-     - 523 s (703 s, slow_cold from 3.0 V)
-     - 52 min
+     - 436 s (581 s, slow_cold from 3.0 V)
+     - 44 min
    * - rail, loadstep
      - 5 us
      - 3
-     - 378 s (392 s)
-     - 19 min
+     - 282 s (309 s)
+     - 14 min
    * - rail, doubler
      - 1.2 us, stage 2 with clkgen and booster
      - 3
-     - 237 s (261 s)
-     - 12 min
+     - 278 s (294 s)
+     - 14 min
    * - rail, offset
      - search, then 0.75 us, extracted comparator
      - 90
-     - 5 s (9 s)
-     - 7 min
+     - 3 s (4 s)
+     - 4.7 min
    * - comparator, offset
      - search, then 0.75 us, extracted comparator
      - 90
-     - 4 s (6 s)
-     - 5.5 min
+     - 3 s (6 s)
+     - 5.0 min
    * - divider, divider
      - 4.5 us, extracted divider
      - 3
-     - 14 s (15 s)
-     - 0.7 min
+     - 9 s (10 s)
+     - 0.5 min
 
 On the same clone, ``make regulation`` (tt, nominal devices, both loads)
-exited 0 after 4.2 minutes.
+exited 0 after 3.3 minutes.
 
-Regulation, start-up and restart now hold 87 % of the time. The start-up
-record costs about 110 s a microsecond under full load, against 100 s in
-the previous release, because the replica clamps, the wider stage-2 path
-and the heavier flop add devices and charge. The next cuts lie in the cost
-of a microsecond of whole-circuit record: a clock generator with fewer
-devices (its delay stages take six MOSFETs each, and its four stage-1
-drivers 104) and fewer internal edges per decision, and a looser
-truncation tolerance in the start-up and restart decks once their peak
-figures are shown to hold under it. Neither is made in this release.
+The options of the simulator are used up: the step limit, the truncation
+tolerance and device bypass are each where a looser value changes a
+figure. The remaining 73 CPU minutes lie in the cost of a microsecond of
+whole-circuit record, a third of it in the clock generator's 268 devices
+and most of the rest in the booster's and doublers' 5 V devices. The
+next cut is a clock generator and booster with fewer devices (the four
+stage-1 drivers hold 104, the four lifts 104), which changes the timing
+that the crossings check and is not made in this release.

@@ -725,6 +725,33 @@ Fix
    end, each with the gate edges up to 25 ns after the last of them. On
    the three CI doubler records every figure came out as before.
 
+6.5 A decision after the capture edge read as a toggle without request
+----------------------------------------------------------------------
+
+Seen
+   In the CI run of the wider booster plate driver, two of the eight
+   mismatch samples at slow_cold with 10 uA (samples 2 and 3) failed the
+   regulation record with one toggle without a pump request each. In
+   sample 2 PUMP rose 5.6 ns after one CLK edge, the phase toggled, and
+   after the next edge PUMP stayed high until 10.8 ns and then fell. The
+   capture edge, at about 8.3 ns, found it still high, and PA fell 2.9
+   ns after PUMP.
+
+Cause
+   FB lay within a fraction of a millivolt of VREF, and the StrongARM
+   latch took 10.8 ns to resolve, past the capture edge. The SR latch
+   still held the previous decision, so the flop toggled on it, as it is
+   meant to. The check read PUMP at the PA edge, after the new decision,
+   and counted the toggle as one that no request asked for.
+
+Fix
+   The regulation record saves the capture clock, and the check reads
+   PUMP at the last capture edge before each toggle. A toggle taken on a
+   decision that came after the capture is printed as late_decisions;
+   the only cost is one packet when the comparator cannot tell. Rerun
+   of samples 1 to 3 at slow_cold with 10 uA: no toggle without a
+   request, one late decision in samples 2 and 3 each.
+
 7. Simulation
 =============
 

@@ -28,40 +28,41 @@ The circuit is hand-written SPICE on the SKY130 PDK under `$PDK_ROOT`, one block
 
 ## 2. Results
 
-The table lists the figures of this release against the specification. Each comes from the CI run of this release (`.ci/run` on a clean clone with an empty HOME, 2026-12-21, 47 minutes, verdicts SIGNOFF PASS for the comparator and the divider and SIGNOFF OPEN for the rail). Whole-rail figures simulate the clock generator, booster and doubler stages as schematics and the comparator and divider as extracted layouts (capacitance only); the comparator and divider rows of their own configurations are on the extracted layout alone. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, resistors high, MIM low) and fast_hot (ff, 1.9 V, 85 C, resistors low, MIM high). Ranges cover both loads and the 8 mismatch samples where the row has them. A mismatch sample at 10 uA is measured over a 1 us window, the nominal record at 10 uA over 2 us and every record without load over 4 us.
+The table lists the figures of this release against the specification. Each comes from the CI run of this release (`.ci/run` on a clean clone of 4d444a9 with an empty HOME, 2026-12-21, 37 minutes, verdicts SIGNOFF PASS for the comparator and the divider and SIGNOFF OPEN for the rail). Whole-rail figures simulate the clock generator, booster and doubler stages as schematics and the comparator and divider as extracted layouts (capacitance only); the comparator and divider rows of their own configurations are on the extracted layout alone. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, resistors high, MIM low) and fast_hot (ff, 1.9 V, 85 C, resistors low, MIM high). Ranges cover both loads and the 8 mismatch samples where the row has them. At 10 uA a mismatch sample is measured over a 1 us window and the nominal record over 2 us; without load a mismatch sample is measured over 3 us and the nominal record over 4 us.
 
 | Figure | Specification | tt | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
 | Output, 10 uA, nominal devices (V) | 5.335 to 5.665 | 5.505 | 5.501 | 5.511 | regulation | met |
-| Output, 0 and 10 uA, nominal and 8 mismatch samples (V) | 5.335 to 5.665 | 5.498 to 5.536 | 5.493 to 5.531 | 5.504 to 5.541 | regulation | met |
-| Ripple, 10 uA, nominal (mV peak to peak) | 80 or less | 24.9 | 20.0 | 35.0 | regulation | met, extracted comparator and divider |
-| Ripple, 10 uA, 8 samples (mV) | | 23.8 to 24.9 | 18.5 to 20.4 | 34.4 to 37.1 | regulation | printed |
-| Toggles without a pump request, every regulation record | none | 0 | 0 | 0 | regulation | met (the record fails otherwise) |
+| Output, 0 and 10 uA, nominal and 8 mismatch samples (V) | 5.335 to 5.665 | 5.494 to 5.527 | 5.489 to 5.523 | 5.500 to 5.532 | regulation | met |
+| Ripple, 10 uA, nominal (mV peak to peak) | 80 or less | 23.9 | 17.9 | 32.2 | regulation | met, extracted comparator and divider |
+| Ripple, 10 uA, 8 samples (mV) | | 22.9 to 23.9 | 14.4 to 18.5 | 32.0 to 34.6 | regulation | printed |
+| Toggles without a pump request at their capture edge, every regulation record | none | 0 | 0 | 0 | regulation | met (the record fails otherwise) |
+| Toggles on a decision later than the capture edge, all 18 records | | 0 | 2 (samples 2 and 3 at 10 uA) | 0 | regulation | printed |
 | Comparator offset sigma, 30 samples (mV) | 4 or less | 2.34 | 2.28 | 2.31 | offset | met, extracted comparator |
 | Comparator decision delay at the trip point, worst of 30 samples (ns) | | 2.80 | 6.55 | 1.88 | offset | printed, extracted comparator |
-| Start-up, EN to 2 % band, 10 uA (us) | 10 or less | 2.65 | 3.80 | 1.97 | startup | met |
-| Start-up final mean, 0 and 10 uA (V) | 5.335 to 5.665 (own row) | 5.507 to 5.510 | 5.501 to 5.503 | 5.512 to 5.515 | startup | met |
-| Start-up peak after enable, 0 and 10 uA (V) | 5.665 or less (own row) | 5.523 | 5.510 | 5.531 | startup | met |
-| Largest gate stress of a 5 V device (V) | 5.5 or less | 3.46 | 3.50 | 3.58 | startup, 0 and 10 uA | met |
-| Largest drain stress of a 5 V device (V) | 10.5 or less | 4.19 | 4.17 | 4.27 | startup, 0 and 10 uA | met |
-| Highest comparator input (V) | 1.98 or less | 1.004 | 1.002 | 1.005 | startup, 0 and 10 uA | met |
-| No-load supply current, nominal (uA) | 100 or less | 49.4 | 48.7 | 80.8 | regulation | met (row at tt) |
-| Supply current at 10 uA, nominal (uA) | | 132.0 | 169.7 | 153.7 | regulation | printed |
-| Efficiency at 10 uA (%) | 35 or more (stretch) | 23.2 | 19.1 | 18.9 | regulation | missed (stretch) |
-| Load step 0 to 10 uA and back, lowest and highest (V) | 5.335 to 5.665 | 5.491, 5.518 | 5.490, 5.511 | 5.490, 5.528 | loadstep | met |
-| V1 in regulation, 10 uA (V) | | 3.13 | 3.02 | 3.22 | regulation | printed |
-| Output step per toggle, 10 uA (mV) | | 18.1 | 8.1 | 29.1 | regulation | printed |
-| Reverse charge per toggle, stage 2 (%) | 5 or less (own row) | 1.67 | 3.66 | 0.95 | doubler | met |
-| Stage-2 transfer end after its CLK edge (ns) | before the next strobe at 25 | 22.8 | 24.9 | 22.8 | doubler | printed |
+| Start-up, EN to 2 % band, 10 uA (us) | 10 or less | 2.70 | 4.00 | 2.00 | startup | met |
+| Start-up final mean, 0 and 10 uA (V) | 5.335 to 5.665 (own row) | 5.506 to 5.508 | 5.499 to 5.502 | 5.511 to 5.515 | startup | met |
+| Start-up peak after enable, 0 and 10 uA (V) | 5.665 or less (own row) | 5.519 | 5.508 | 5.529 | startup | met |
+| Largest gate stress of a 5 V device (V) | 5.5 or less | 3.50 | 3.60 | 3.55 | startup, 0 and 10 uA | met |
+| Largest drain stress of a 5 V device (V) | 10.5 or less | 4.18 | 4.17 | 4.26 | startup, 0 and 10 uA | met |
+| Highest comparator input (V) | 1.98 or less | 1.003 | 1.002 | 1.005 | startup, 0 and 10 uA | met |
+| No-load supply current, nominal (uA) | 100 or less | 51.4 | 52.3 | 82.4 | regulation | met (row at tt) |
+| Supply current at 10 uA, nominal (uA) | | 140.7 | 189.6 | 157.8 | regulation | printed |
+| Efficiency at 10 uA (%) | 35 or more (stretch) | 21.7 | 17.1 | 18.4 | regulation | missed (stretch) |
+| Load step 0 to 10 uA and back, lowest and highest (V) | 5.335 to 5.665 | 5.490, 5.516 | 5.491, 5.509 | 5.491, 5.527 | loadstep | met |
+| V1 in regulation, 10 uA (V) | | 3.11 | 3.01 | 3.21 | regulation | printed |
+| Output step per toggle, 10 uA (mV) | | 17.0 | 7.2 | 27.8 | regulation | printed |
+| Reverse charge per toggle, stage 2 (%) | 5 or less (own row) | 1.71 | 3.80 | 0.98 | doubler | met |
+| Stage-2 transfer end after its CLK edge (ns) | before the next strobe at 25 | 20.7 | 22.6 | 20.7 | doubler | printed (a row of the crossings) |
 | Switch junction forward bias, start-up (V) | 0.4 or less (own row) | 1.23 | 1.25 | 1.16 | startup | missed, listed |
-| Switch junction forward bias, restart from 3.0 and 5.4 V (V) | 0.4 or less (own row) | 0.86, 0.60 | 0.89, 0.55 | 0.87, 0.63 | restart | missed, listed |
-| Gate stress through a restart, from 3.0 and 5.4 V (V) | 5.5 or less | 4.39, 3.77 | 4.23, 3.74 | 4.48, 3.89 | restart | printed |
+| Switch junction forward bias, restart from 3.0 and 5.4 V (V) | 0.4 or less (own row) | 0.84, 0.61 | 0.89, 0.51 | 0.85, 0.63 | restart | missed, listed |
+| Gate stress through a restart, from 3.0 and 5.4 V (V) | 5.5 or less | 4.33, 3.77 | 4.21, 3.80 | 4.44, 3.82 | restart | printed |
 | FB error against 2/11 of TOP after a start-up staircase (%) | 0.5 or less (own row) | 0.087 | 0.092 | 0.071 | divider | met, extracted divider |
 | Model against transistors, mean and ripple | 1 % and 25 % | | | | model | not built |
 
 The drawn cells have these areas, from the same run: comparator 2,989 um² and divider 36,840 um². The planted comparator fault (one gate of the input quad wired to INN) is caught by LVS.
 
-Rows not met stand in `signoff/pending` with their reasons, and CI prints that list. The junction rows are missed at the stage-2 level-up latch nodes, which the gate-phase kick drives past their rails while VOUT - V1 is still small, early in a start-up and after a long pause. `doc/failures.rst` records three attempts on them. At the two slow crossings of the specification's ranges (`make crossings`, outside CI) a stage-2 transfer still runs 1.8 to 2.3 ns past the next strobe, which is listed too.
+Rows not met stand in `signoff/pending` with their reasons, and CI prints that list. The junction rows are missed at the stage-2 level-up latch nodes, which the gate-phase kick drives past their rails while VOUT - V1 is still small, early in a start-up and after a long pause. `doc/failures.rst` records four attempts on them. At the crossings of the specification's ranges (`make crossings`, outside CI, on the same circuits) every row is met, and the stage-2 transfer ends at most 24.5 ns after its CLK edge.
 
 ## 3. Ports
 
