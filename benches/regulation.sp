@@ -15,7 +15,8 @@ tobdoublerail regulation reached from 5.3 V
 * Without load a toggle comes only every 0.5 to 1.3 us, so the nominal
 * record runs 5 us to hold several rest intervals after the first
 * microsecond. A mismatch sample gives only the mean output: 3 us after
-* the first microsecond hold two toggles even at 1.5 us a rest interval.
+* the first microsecond hold two toggles at rest intervals up to about
+* 1.45 us (1.2 to 1.3 us at fast_hot).
 * With load the mean settles in 1 us of about 6 toggles, and the nominal
 * record keeps 2 us for the ripple.
 .csparam tstop = {iload > 0 ? (MC_MM_SWITCH > 0 ? 2u : 3u) : (MC_MM_SWITCH > 0 ? 4u : 5u)}
