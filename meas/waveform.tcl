@@ -94,35 +94,39 @@ proc meas::crossings {times values threshold {direction either}} {
     return $result
 }
 
-# Crossings of phase, either way, whose request lay under threshold at the
-# last rising capture edge before them: toggles that no request asked for.
-# A decision later than the capture leaves the earlier one on request, and
-# the flop acts on that, so the request is read at the capture edge.
-proc meas::unrequested {times phase request capture threshold} {
+# Each crossing of phase, either way, as {time taken toggled}: the request
+# at the last rising capture edge before it, which the flop acted on, and
+# the request at the crossing itself.
+proc meas::requests {times phase request capture threshold} {
     set edges [meas::crossings $times $capture $threshold rise]
-    set found {}
+    set result {}
     foreach time [meas::crossings $times $phase $threshold] {
         set taken [meas::capture_before $edges $time]
-        if {[meas::value_at $times $request $taken] < $threshold} {
-            lappend found $time
-        }
+        lappend result [list $time [meas::value_at $times $request $taken] \
+            [meas::value_at $times $request $time]]
     }
-    return $found
+    return $result
 }
 
-# Crossings of phase asked for at their capture edge whose request had
-# fallen by the toggle itself: decisions that came after the capture.
-proc meas::late_requests {times phase request capture threshold} {
-    set edges [meas::crossings $times $capture $threshold rise]
-    set found {}
-    foreach time [meas::crossings $times $phase $threshold] {
-        set taken [meas::capture_before $edges $time]
-        if {[meas::value_at $times $request $taken] >= $threshold
-                && [meas::value_at $times $request $time] < $threshold} {
-            lappend found $time
-        }
+# Toggles whose request lay under threshold at their capture edge: toggles
+# that no request asked for. A decision later than the capture leaves the
+# earlier one on request, and the flop acts on that.
+proc meas::unrequested {times phase request capture threshold} {
+    lmap entry [meas::requests $times $phase $request $capture $threshold] {
+        lassign $entry time taken toggled
+        if {$taken >= $threshold} continue
+        set time
     }
-    return $found
+}
+
+# Toggles asked for at their capture edge whose request had fallen by the
+# toggle itself: decisions that came after the capture.
+proc meas::late_requests {times phase request capture threshold} {
+    lmap entry [meas::requests $times $phase $request $capture $threshold] {
+        lassign $entry time taken toggled
+        if {$taken < $threshold || $toggled >= $threshold} continue
+        set time
+    }
 }
 
 # The last of the capture edges before time.
