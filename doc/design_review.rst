@@ -340,7 +340,8 @@ clean clone (section 4).
        prints such toggles as late_decisions. The capture stays where it
        is: a later one would push the stage-2 transfer past the next
        strobe at the slow crossings.
-     - Samples 1 to 3 at slow_cold with 10 uA rerun: no toggle without a
+     - Samples 1 to 3 at slow_cold with 10 uA rerun (schematic pump,
+       extracted comparator and divider): no toggle without a
        request, one late decision in samples 2 and 3. Measurement tests
        on a generated record with a late decision. CI run: every
        regulation record.
@@ -404,7 +405,9 @@ crossings.
 The whole circuit holds about 510 MOSFETs: 268 in the clock generator,
 104 in the booster's four lifts and about 60 in the two doublers. The
 first microsecond of the regulation record at tt with 10 uA took 44 s of
-CPU with device bypass (ngspice rusage, one thread, a quiet machine):
+CPU with device bypass (schematic pump with the extracted comparator and
+divider, before the booster change, ngspice rusage, one thread, a quiet
+machine):
 3,037 accepted and 383 rejected time points, 18,866 Newton iterations,
 30 s of it in device evaluation and 7.5 s in factoring. That is 1.57 ms
 of device evaluation an iteration. The clock generator alone (clkgen

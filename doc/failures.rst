@@ -547,9 +547,10 @@ Fix
    gate phase, and 2 um for the falling gate phase. The transfer ends
    24.5 ns after its edge at ss, 1.7 V, 85 C, 24.2 ns at ss, -20 C with
    MIM high and 22.6 ns at slow_cold, and the reverse charge stays under
-   3.8 %. The larger driver draws about 0.5 pC more from V1 a toggle, so
-   the supply current at 10 uA rises (slow_cold 169.7 to 191.8 uA, single
-   regulation runs). The falling gate phase keeps 2 um because a faster
+   3.8 % (doubler bench, schematic). The larger driver draws about 0.5 pC
+   more from V1 a toggle, so the supply current at 10 uA rises (slow_cold
+   169.7 to 189.6 uA, CI runs, schematic pump with the extracted
+   comparator and divider). The falling gate phase keeps 2 um because a faster
    one puts the next toggle's switch-opening kick inside the window in
    which the doubler bench measures this transfer (0.09 ns after its end
    at fast_hot).
@@ -749,7 +750,8 @@ Fix
    PUMP at the last capture edge before each toggle. A toggle taken on a
    decision that came after the capture is printed as late_decisions;
    the only cost is one packet when the comparator cannot tell. Rerun
-   of samples 1 to 3 at slow_cold with 10 uA: no toggle without a
+   of samples 1 to 3 at slow_cold with 10 uA (schematic pump, extracted
+   comparator and divider): no toggle without a
    request, one late decision in samples 2 and 3 each.
 
 7. Simulation
