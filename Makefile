@@ -8,15 +8,18 @@ CORNER  ?= tt
 
 #---- main job
 # The whole rail at one corner, nominal devices, with and without load:
-# VOUT, ripple and supply current, each judged by its own row.
-regulation:
+# VOUT, ripple and supply current, each judged by its own row. Every target
+# that simulates the rail draws the comparator and divider first, because the
+# sign-off configuration simulates their extracted layouts.
+regulation: layout
 	signoff sim $(CONFIG) regulation --corner $(CORNER) --samples 0
 
 # Any bench at one corner, for example make bench BENCH=startup CORNER=slow_cold
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Each block bench once at the crossings of the ranges, outside CI
+# Each block bench once at the crossings of the ranges, outside CI. The
+# crossings simulate every block as a schematic, so nothing is drawn first.
 crossings:
 	signoff run signoff/crossings/crossings.toml
 
@@ -50,7 +53,7 @@ plots: layout
 	done
 
 #---- sign-off
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 clean:
