@@ -26,6 +26,9 @@ crossings:
 #---- tests
 test:
 	tclsh tests/all.tcl
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/selfcheck.vvp model/tobdoublerail.sv model/tb/selfcheck.sv
+	vvp -n build/model/selfcheck.vvp
 
 #---- generated files
 generated:
