@@ -5,10 +5,10 @@
 
 // Every analog state advances on the shared step DT. The preamplifier lag and
 // the transfer use exact exponentials and the dip is shared exactly between
-// steps, so DT sets timing, not charge: pump current reaches VOUT one step
-// after the step it belongs to, a forward transfer starts one to two steps
-// after its instant, and a strobe reads the preamplifier as it was up to one
-// step before. Run time is proportional to 1/DT, about 40 s of CPU for a 1 ms
+// steps, so DT sets timing, not charge. A forward transfer begins within one
+// step of its instant, pump current reaches VOUT one step after the step it
+// belongs to, and a strobe reads the preamplifier as it was up to one step
+// before. Run time is proportional to 1/DT, 40 to 60 s of CPU for a 1 ms
 // record at 0.1 ns.
 
 //==============================================================================

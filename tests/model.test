@@ -136,4 +136,20 @@ test model-3.5 {a record file that cannot be written fails} -body {
     run $held +record=[file join $output no_such_folder record.csv]
 } -match glob -result {[1-9]* {*record: cannot write record file *}}
 
+#---- a planted bug in a copy
+
+test model-4.1 {the self-checking testbench fails on a swapped offset sign} -body {
+    set copy [file join $output model_offset_sign]
+    file delete -force $copy
+    file mkdir [file join $copy model]
+    file copy $model [file join $copy model]
+    exec patch -s -p1 -d $copy -i [case model_offset_sign.patch] 2>@1
+    set program [file join $build selfcheck_offset_sign.vvp]
+    exec iverilog -g2012 -o $program [file join $copy model tobdoublerail.sv] \
+        [file join $root model tb selfcheck.sv] 2>@1
+    lassign [run $program] status text
+    list [expr {$status != 0}] [regexp -all -line {^FAIL  regulation, small packets, VOS [+-]5 mV} $text] \
+         [regexp -line {^12 passed, 2 failed$} $text]
+} -result {1 2 1}
+
 cleanupTests

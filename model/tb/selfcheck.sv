@@ -21,23 +21,21 @@ module watch #(
 
     //---- every step
     // VOUT is a real and can never be unknown, so it is held to its range
-    // instead, NaN included.
+    // instead, NaN included. The value before the first step starts high, so
+    // the first step is never a rise.
     real vout_min     = 1.0e9;
-    real vout_max     = -1.0e9;
     real vout_sum     = 0.0;
     int  samples      = 0;
     int  rises        = 0;
     int  out_of_range = 0;
-    real vout_before;
+    real vout_before  = 1.0e9;
     bit  in_window    = 1'b0;
 
-    initial vout_before = VOUT;
     initial #(T_FROM * PS) in_window = 1'b1;
 
     always @(tick) begin
         if (in_window) begin
             if (VOUT < vout_min) vout_min = VOUT;
-            if (VOUT > vout_max) vout_max = VOUT;
             vout_sum += VOUT;
             samples++;
         end

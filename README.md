@@ -93,7 +93,7 @@ The booster takes VDD as well as its own rail, because each lift makes the compl
 
 ## 5. Use
 
-The main job runs the whole rail at the typical corner with nominal devices, once with 10 uA and once without load, and prints VOUT (`vout_v`), ripple (`ripple_mv`) and supply current (`idd_ua`) with the other regulation figures. It exits 0 when the rail regulates. `make test` runs the tests of the measurement code and the cells, which `.ci/run` also calls.
+The main job runs the whole rail at the typical corner with nominal devices, once with 10 uA and once without load, and prints VOUT (`vout_v`), ripple (`ripple_mv`) and supply current (`idd_ua`) with the other regulation figures. It exits 0 when the rail regulates. `make test` runs the tests of the measurement code, the cells and the model's record testbench, then the model's self-checking testbench, and `.ci/run` calls it too.
 
 ```
 make regulation
@@ -102,7 +102,27 @@ make test
 
 `make layout` draws the comparator and divider into `build/layout/`. `make bench BENCH=startup CORNER=slow_cold` runs any other bench at one corner, `make crossings` runs the block benches once at the crossings of the specification's ranges, `make plots` redraws the layout pictures in `doc/plots/`, and `make signoff` runs the whole sign-off of the rail.
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, Netgen, KLayout, Tcl and make. `signoff run` on each configuration in `signoff/` judges every row of the specification at every corner, and for the drawn cells also DRC, LVS and extraction. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, Netgen, KLayout, Icarus Verilog 13, Tcl and make. `signoff run` on each configuration in `signoff/` judges every row of the specification at every corner, and for the drawn cells also DRC, LVS and extraction. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list.
+
+### 5.1 Model
+
+The real-number model of the rail, `model/tobdoublerail.sv`, holds one module a block and the top `tobdoublerail_model`, and runs in Icarus Verilog 13 (`iverilog -g2012`, `vvp -n`). Every analog state advances on one shared time step DT of 0.1 ns. Its parameters default to typical values, and the command bench that would set them from the block benches at each corner is not built yet. The self-checking testbench `model/tb/selfcheck.sv` holds the model to known answers: the open-loop level VOC - ILOAD/(2 f CP) at 10 and 50 uA, the regulated mean (VREF + VOS)/RATIO for offsets of +5, 0 and -5 mV, and a held enable that never toggles, never lifts VOUT and leaves no control signal unknown.
+
+The record testbench `model/tb/record.sv` runs long records. Each model parameter is a top-level parameter of it (for example `iverilog -g2012 -P record.CP=1.5e-12`), and the following settings control the run.
+
+| Setting | Default | Function |
+|---|---|---|
+| `VOUT0` | 0 V | VOUT at the start |
+| `T_STOP` | 10 us | length of the run |
+| `T_EN` | 0 s | time at which EN rises, high from the start at 0 |
+| `RECORD_EVERY` | 1 | one record line every this many steps |
+| `ILOAD_DC` | 10 uA | load when no profile is given |
+| `VREF_DC` | 1.000 V | reference |
+| `T_CLK` | 50 ns | clock period |
+| `+load=FILE` | | load profile, one line `time_s current_A` a step, held from its time on |
+| `+record=FILE` | | CSV record with the columns `time,vout,fb,pump,phase` |
+
+At the end of a run it prints `vout_min_v`, `vout_max_v`, `toggles` and `pairs`, where a pair is a toggle on the CLK edge after another toggle. A load profile that cannot be opened or read stops the run with a non-zero exit status. A 1 ms record from 5.5 V with the load stepping to 10 uA at 1 us (`RECORD_EVERY` 1000) took 41, 55 and 60 s of CPU in three runs on this machine, which other simulations shared at the time.
 
 ## 6. Files
 
@@ -112,6 +132,7 @@ The project needs `signoff`, the sign-off command installed on the machine, with
 | `layout/` | Magic scripts that draw the comparator and the divider |
 | `benches/` | ngspice decks: regulation, startup, restart, loadstep, offset, doubler, stage1, levelup, divider, clkgen, with the shared rail stimulus and rest state |
 | `meas/` | Tcl measurements run as bench post scripts, the stress probe table and its include generator |
-| `tests/` | tcltest files, `tests/cases/` with the known-answer records and their generator |
+| `model/` | the real-number model of the rail, its self-checking testbench and its record testbench |
+| `tests/` | tcltest files, `tests/cases/` with the known-answer records and their generator, load profiles and a planted model bug |
 | `signoff/` | the configurations of the rail, the comparator and the divider, the locked limits copy, the planted layout fault, the crossings configuration and the pending list |
 | `doc/` | design review record, design failures and the layout pictures with their generator |
