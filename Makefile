@@ -4,7 +4,7 @@
 CONFIG  := signoff/tobdoublerail.toml
 CORNER  ?= tt
 
-.PHONY: regulation bench crossings test generated layout plots signoff clean
+.PHONY: regulation bench crossings test generated layout plots model-records signoff clean
 
 #---- main job
 # The whole rail at one corner, nominal devices, with and without load:
@@ -51,6 +51,13 @@ plots: layout
 	for gds in $(LAYOUTS); do \
 	    $(PYTHON_EXE) doc/plots/layout.py $$gds doc/plots/$$(basename $$gds .gds)_layout.png; \
 	done
+
+#---- model
+# Long load-step and burst records of the real-number model at each corner,
+# with the parameters of its block benches there. Writes the table
+# doc/model_records.md with the date of the run, failures too.
+model-records: layout
+	tclsh model/records.tcl
 
 #---- sign-off
 signoff: layout

@@ -1,7 +1,8 @@
 *------------------------------------------------------------------------------
 * rail.inc  supply, clock, enable, reference and load of the rail
 *------------------------------------------------------------------------------
-* The deck sets vdd_start, en_start, en_time and iload before this include.
+* The deck sets vdd_start, en_start, en_time, vref_dc and iload before this
+* include.
 
 *---- supply, from vdd_start to vdd in 100 ns
 vdd    vdd   0     pwl(0 {vdd_start} 100n {vdd})
@@ -14,8 +15,8 @@ rclk   clks  clk   100
 ven    ens   0     pwl(0 {en_start} {en_time} {en_start} {en_time + 1n} {vdd})
 ren    ens   en    1k
 
-*---- reference, 1.000 V through 10 kOhm
-vref   refs  0     1.0
+*---- reference, vref_dc (1.000 V) through 10 kOhm
+vref   refs  0     {vref_dc}
 rref   refs  vref  10k
 cref   vref  0     1p
 

@@ -377,3 +377,49 @@ foreach t [timeline $breakpoints 0.5e-9 2e-9] {
     lappend rows [list $t [pwl $phase $t] [pwl $request $t] [pwl $capture $t]]
 }
 write_record requests.dat {time v(xdut.pa) v(xdut.pump) v(xdut.xclkgen.capture)} $rows
+
+#---- pump packets
+
+# Toggles every 25 ns from 0 to 100 ns. Each interval draws a dip of 0.4 pC
+# evenly from 2 to 8 ns and then delivers 1.2 pC as a decaying exponential
+# of 1.5 ns from 10 ns, all on steps of 20 to 80 ps.
+proc packet_current {time} {
+    set local [expr {fmod($time, 25e-9)}]
+    if {$local >= 2e-9 && $local < 8e-9} {
+        return [expr {-0.4e-12 / 6e-9}]
+    }
+    if {$local >= 10e-9} {
+        return [expr {1.2e-12 / 1.5e-9 * exp(-($local - 10e-9) / 1.5e-9)}]
+    }
+    return 0.0
+}
+set times {}
+foreach interval {0 1 2 3 4} {
+    set start [expr {$interval * 25e-9}]
+    foreach edge {2e-9 8e-9 10e-9} {
+        lappend times [expr {$start + $edge - 1e-13}] [expr {$start + $edge}]
+    }
+}
+set t 0.0
+while {$t < 125e-9} {
+    lappend times $t
+    set t [expr {$t + [uniform 20e-12 80e-12]}]
+}
+lappend times 125e-9
+set rows [lmap t [lsort -real -unique $times] {list $t [packet_current $t]}]
+write_record packets.dat {time iout} $rows
+
+#---- preamplifier step
+
+# A first-order fall of 4 ns from +11.4 mV to -11.4 mV at 30 ns.
+set times {}
+set t 0.0
+while {$t < 80e-9} {
+    lappend times $t
+    set t [expr {$t + [uniform 0.05e-9 0.3e-9]}]
+}
+lappend times 30e-9 80e-9
+set rows [lmap t [lsort -real -unique $times] {
+    list $t [expr {$t <= 30e-9 ? 11.4e-3 : 11.4e-3 - 22.8e-3 * (1 - exp(-($t - 30e-9) / 4e-9))}]
+}]
+write_record preamp_step.dat {time diff} $rows
