@@ -4,7 +4,8 @@
 CONFIG  := signoff/tobdoublerail.toml
 CORNER  ?= tt
 
-.PHONY: regulation bench crossings test generated layout plots signoff clean
+.PHONY: regulation bench crossings test generated layout plots datasheet datasheet-records \
+        datasheet-plots gnuplot signoff clean
 
 #---- main job
 # The whole rail at one corner, nominal devices, with and without load:
@@ -51,6 +52,38 @@ plots: layout
 	for gds in $(LAYOUTS); do \
 	    $(PYTHON_EXE) doc/plots/layout.py $$gds doc/plots/$$(basename $$gds .gds)_layout.png; \
 	done
+
+#---- datasheet
+# Records and plots of the datasheet, outside CI. A start-up at slow_cold
+# alone takes 10 to 14 CPU minutes. Each record set has a folder of its own,
+# because signoff sim empties its output folder first. signoff sim exits 1
+# when a figure misses a row at a load or supply that the row does not name
+# (supply_current at 10 uA), so exit 1 is let through, and the plot script
+# fails on any record or figure that a run did not leave.
+DATASHEET := build/datasheet
+SIM_CORES ?= 4
+SIM        = signoff sim -j $(SIM_CORES) $(CONFIG)
+CORNERS   := tt,slow_cold,fast_hot
+
+datasheet: gnuplot plots datasheet-records
+	tclsh doc/plots/datasheet.tcl
+
+datasheet-records: layout
+	$(SIM) startup --out $(DATASHEET)/startup --corner $(CORNERS) --at iload=10u || [ $$? -eq 1 ]
+	$(SIM) loadstep --out $(DATASHEET)/loadstep --corner tt || [ $$? -eq 1 ]
+	$(SIM) regulation --out $(DATASHEET)/regulation --corner tt --samples 0 --at iload=10u || [ $$? -eq 1 ]
+	$(SIM) regulation --out $(DATASHEET)/supply --corner tt --samples 0 --at iload=10u --at vdd=1.7,1.9 || [ $$? -eq 1 ]
+	$(SIM) regulation --out $(DATASHEET)/temperature --corner tt --samples 0 --at iload=10u --at temp=-20,85 || [ $$? -eq 1 ]
+	$(SIM) offset --out $(DATASHEET)/offset --corner $(CORNERS) --samples 30 || [ $$? -eq 1 ]
+
+# Redraws the plots from the records already in build/datasheet
+datasheet-plots: gnuplot
+	tclsh doc/plots/datasheet.tcl
+
+# Debian's gnuplot without X, and the font that the plots name
+gnuplot:
+	dpkg -s gnuplot-nox fonts-dejavu-core >/dev/null 2>&1 || { apt-get update && \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox fonts-dejavu-core; }
 
 #---- sign-off
 signoff: layout
