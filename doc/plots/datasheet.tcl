@@ -276,7 +276,7 @@ proc plot_supply {} {
         "set multiplot layout 1,2" \
         "set ylabel 'VOUT (V)'" \
         "set yrange \[5.30:5.70\]" \
-        "set key left top" \
+        "set key at graph 0.5, graph 0.25 center" \
         "set arrow 1 from graph 0, first 5.335 to graph 1, first 5.335 nohead dt 2 lc rgb '#777777'" \
         "set arrow 2 from graph 0, first 5.665 to graph 1, first 5.665 nohead dt 2 lc rgb '#777777'" \
         "set xlabel 'VDD (V), 27 C'" \
