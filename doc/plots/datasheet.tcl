@@ -13,6 +13,9 @@ set largest 200000
 set corners {tt slow_cold fast_hot}
 set colours {tt #1f4e9c slow_cold #2a8a3e fast_hot #c0392b}
 
+# The specification's output band, 5.5 V within 3 %
+set band {5.335 5.665}
+
 #==============================================================================
 # Records
 #==============================================================================
@@ -143,9 +146,16 @@ proc write_data {name args} {
 }
 
 # One column of a record between two times, the time in microseconds.
-proc trace {record name from to {scale 1}} {
+proc trace {record name from to} {
     lassign [meas::window [meas::times $record] [meas::column $record $name] $from $to] times values
-    return [list [lmap t $times {expr {1e6 * $t}}] [lmap v $values {expr {$scale * $v}}]]
+    return [list [lmap t $times {expr {1e6 * $t}}] $values]
+}
+
+# Dashed lines across the plot at the edges of the output band.
+proc band_lines {} {
+    return [lmap level $::band {
+        format "set arrow from graph 0, first %s to graph 1, first %s nohead dt 2 lc rgb '#777777'" $level $level
+    }]
 }
 
 proc draw {name width height body} {
@@ -191,8 +201,7 @@ proc plot_startup {} {
         "set ylabel 'VOUT (V)'" \
         "set yrange \[0:6\]" \
         "set key right center" \
-        "set arrow from graph 0, first 5.335 to graph 1, first 5.335 nohead dt 2 lc rgb '#777777'" \
-        "set arrow from graph 0, first 5.665 to graph 1, first 5.665 nohead dt 2 lc rgb '#777777'" \
+        {*}[band_lines] \
         "plot [join $lines {, }]"] \n]
 }
 
@@ -209,8 +218,7 @@ proc plot_loadstep {} {
         "set ylabel 'VOUT (V)'" \
         "set yrange \[5.30:5.70\]" \
         "set key right top" \
-        "set arrow from graph 0, first 5.335 to graph 1, first 5.335 nohead dt 2 lc rgb '#777777'" \
-        "set arrow from graph 0, first 5.665 to graph 1, first 5.665 nohead dt 2 lc rgb '#777777'" \
+        {*}[band_lines] \
         "plot '$data' using 1:2 with lines lw 1.2 lc rgb '[dict get $::colours tt]'\
               title 'tt, lowest $low V, highest $high V'"] \n]
 }
@@ -277,8 +285,7 @@ proc plot_supply {} {
         "set ylabel 'VOUT (V)'" \
         "set yrange \[5.30:5.70\]" \
         "set key at graph 0.5, graph 0.25 center" \
-        "set arrow 1 from graph 0, first 5.335 to graph 1, first 5.335 nohead dt 2 lc rgb '#777777'" \
-        "set arrow 2 from graph 0, first 5.665 to graph 1, first 5.665 nohead dt 2 lc rgb '#777777'" \
+        {*}[band_lines] \
         "set xlabel 'VDD (V), 27 C'" \
         "set xrange \[1.65:1.95\]" \
         "set xtics 1.7,0.1,1.9" \

@@ -100,7 +100,7 @@ make regulation
 make test
 ```
 
-`make layout` draws the comparator and divider into `build/layout/`. `make bench BENCH=startup CORNER=slow_cold` runs any other bench at one corner, `make crossings` runs the block benches once at the crossings of the specification's ranges, `make plots` redraws the layout pictures in `doc/plots/`, and `make signoff` runs the whole sign-off of the rail.
+`make layout` draws the comparator and divider into `build/layout/`. `make bench BENCH=startup CORNER=slow_cold` runs any other bench at one corner, `make crossings` runs the block benches once at the crossings of the specification's ranges, `make plots` redraws the layout pictures in `doc/plots/`, `make datasheet` runs the benches behind the datasheet's plots and draws them (outside CI, with gnuplot from Debian, which it installs when missing), and `make signoff` runs the whole sign-off of the rail.
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, Netgen, KLayout, Tcl and make. `signoff run` on each configuration in `signoff/` judges every row of the specification at every corner, and for the drawn cells also DRC, LVS and extraction. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list.
 
@@ -114,4 +114,4 @@ The project needs `signoff`, the sign-off command installed on the machine, with
 | `meas/` | Tcl measurements run as bench post scripts, the stress probe table and its include generator |
 | `tests/` | tcltest files, `tests/cases/` with the known-answer records and their generator |
 | `signoff/` | the configurations of the rail, the comparator and the divider, the locked limits copy, the planted layout fault, the crossings configuration and the pending list |
-| `doc/` | design review record, design failures and the layout pictures with their generator |
+| `doc/` | datasheet, design review record, design failures, the area estimate and the plots with their generators |
