@@ -1,0 +1,222 @@
+# tobdoublerail datasheet
+
+tobdoublerail is a regulated 5.5 V supply for the pMUT pulsers of a wearable ultrasound patch on SKY130. It runs from the 1.8 V core supply and a 20 MHz clock, and holds 100 pF at 5.5 V with up to 10 uA of load. Two cross-coupled voltage doublers in cascade raise VDD to about 6.3 V open loop at 10 uA. A booster on the first stage's output lifts the plate and gate phases of the second stage to that rail, and a level-up stage in each doubler drives its PMOS transfer gates from the stage output. A preamplifier and a StrongARM latch compare 2/11 of the output with the 1.000 V reference at every clock edge, and the pump moves one charge packet only when the output is low.
+
+The IP is delivered as hand-written SPICE, one block a cell. The comparator and the feedback divider are drawn from the PDK's device generators and every whole-rail figure below simulates their extracted layouts. The clock generator, booster and doubler stages exist as schematics with estimated wire and bottom-plate loads.
+
+## 1. Block diagram
+
+The clock generator turns each CLK edge into a comparator strobe. When the comparator asserts PUMP, the generator toggles the pump phase and steps both doublers through a four-phase sequence: the conducting PMOS transfer switch opens, its bottom plate falls, the other bottom plate rises, and the other PMOS closes. A skipped edge leaves the phase where it is, so every pump state is also a rest state.
+
+```
+ CLK ──┐   EN ──┐                                        VREF (1.000 V)
+       v        v                                          │ INN
+   ┌───────────────┐     STROBE, each CLK edge     ┌────────────┐
+   │    clkgen     │──────────────────────────────>│ comparator │
+   │ toggle, four  │<──────────────────────────────│ preamp, SA │<── FB ──┐
+   │ phases        │             PUMP              └────────────┘         │
+   └──┬─────────┬──┘                                                ┌─────┴─────┐
+      │         │ PA/PB, GA/GB (0..VDD)                             │  divider  │ 2/11
+      │         v                                                   └─────┬─────┘
+      │    ┌─────────┐   CKA2/CKB2, GA2/GB2 (0..V1)   ┌──────────┐        │
+      │    │ booster │───────────────────────────────>│ doubler  │  VOUT  │
+      │    │  on V1  │                                │ stage 2  │────────┴──> VOUT
+      │    └────^────┘                                └────^─────┘   100 pF, 0..10 uA
+      │ CKA1/CKB1, GA1/GB1                                 │
+      v         │                                          │
+ ┌──────────┐   │                                          │
+ │ doubler  │───┴──────────── V1, about 3.1 V ─────────────┘
+ │ stage 1  │
+ └────^─────┘
+      VDD
+```
+
+The blocks are listed below with their devices.
+
+| Block | Devices | Function |
+|---|---|---|
+| clkgen | nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1 | strobe at each CLK edge, enable synchroniser, phase flop toggled by PUMP, four-phase sequencer, stage-1 plate drivers |
+| booster | nfet_g5v0d10v5, pfet_g5v0d10v5 | four lifts from 0..VDD to 0..V1 with break-before-make outputs |
+| doubler (two instances) | nfet_g5v0d10v5, pfet_g5v0d10v5, cap_mim_m3_1 | cross-coupled NMOS restored to a divided DC level, PMOS transfer gates from level-up latches, switched wells, 16 pF (stage 1) and 4 pF (stage 2) flying capacitors |
+| divider | res_high_po, cap_mim_m3_1 | 9 + 2 identical 311 kOhm units with end dummies, every tap balanced by a MIM to the top |
+| comparator | nfet_01v8, pfet_01v8, res_high_po | resistively loaded preamplifier (gain about 11), StrongARM latch, SR latch |
+
+## 2. Pins
+
+The top cell is `tobdoublerail` with the pins below.
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| VDD | supply | 1.7 to 1.9 V | core supply |
+| VSS | supply | 0 V | ground and substrate |
+| CLK | input | 0 to VDD | pump and comparator clock, 20 MHz, both edges used |
+| EN | input | 0 to VDD | high runs the pump, low holds the pump phase |
+| VREF | input | 1.000 V | comparator reference, driven through a source impedance |
+| VOUT | output | 5.5 V | regulated rail, needs the external 100 pF |
+
+## 3. Operating conditions
+
+Every figure in this datasheet was simulated within the conditions below. Nothing outside them has been run.
+
+| Parameter | Min | Typ | Max | Unit | Note |
+|---|---|---|---|---|---|
+| Supply VDD | 1.7 | 1.8 | 1.9 | V | |
+| Temperature | -20 | 27 | 85 | C | |
+| CLK frequency | | 20 | | MHz | 0.5 ns edges through 100 Ohm, 50 % duty cycle |
+| VREF | | 1.000 | | V | through 10 kOhm, 1 pF at the pin |
+| EN | 0 | | VDD | V | through 1 kOhm, 1 ns edge |
+| Load capacitance on VOUT | | 100 | | pF | |
+| Load current from VOUT | 0 | | 10 | uA | |
+
+The three corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, resistors high, MIM low) and fast_hot (ff, 1.9 V, 85 C, resistors low, MIM high). The slow corner pairs the weakest pump with the least comparator headroom, and the fast corner gives the largest packets and the most device stress.
+
+## 4. Electrical characteristics
+
+The table gives the figures of the CI run of this release (`.ci/run` on a clean clone of 4d444a9 with an empty HOME, 2026-12-21), named "CI 4d444a9" below. Min and max are taken over the three corners and, where the condition says so, over the mismatch samples. Typ is the figure at tt, with nominal devices and 10 uA where the bench has a load. In the netlist column "rail" means the clock generator, booster and doublers as schematics with the comparator and divider as extracted layouts (capacitance only), and "extracted" means the extracted layout alone.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Specification | Bench | Run | Netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| Output voltage | 10 uA, nominal devices | 5.501 | 5.505 | 5.511 | V | 5.335 to 5.665 | regulation | CI 4d444a9 | rail |
+| Output voltage | 0 and 10 uA, nominal and 8 mismatch samples | 5.489 | 5.505 | 5.532 | V | 5.335 to 5.665 | regulation | CI 4d444a9 | rail |
+| Output ripple, peak to peak | 10 uA, nominal devices | 17.9 | 23.9 | 32.2 | mV | 80 or less | regulation | CI 4d444a9 | rail |
+| Output ripple, peak to peak | 10 uA, 8 mismatch samples | 14.4 | 23.9 | 34.6 | mV | | regulation | CI 4d444a9 | rail |
+| Output step per toggle | 10 uA, nominal devices | 7.2 | 17.0 | 27.8 | mV | | regulation | CI 4d444a9 | rail |
+| V1 in regulation | 10 uA, nominal devices | 3.01 | 3.11 | 3.21 | V | | regulation | CI 4d444a9 | rail |
+| Lowest output through a load step | 0 to 10 uA and back | 5.490 | 5.490 | 5.491 | V | 5.335 or more | loadstep | CI 4d444a9 | rail |
+| Highest output through a load step | 0 to 10 uA and back | 5.509 | 5.516 | 5.527 | V | 5.665 or less | loadstep | CI 4d444a9 | rail |
+| Start-up time, EN to 2 % of final | 10 uA, 100 pF, from 0 V | 2.00 | 2.70 | 4.00 | us | 10 or less | startup | CI 4d444a9 | rail |
+| Comparator offset sigma | 30 mismatch samples a corner, 1.0 V common mode | 2.28 | 2.34 | 2.34 | mV | 4 or less | offset | CI 4d444a9 | extracted |
+| Comparator decision delay at the trip point | worst of 30 samples | 1.88 | 2.80 | 6.55 | ns | | offset | CI 4d444a9 | extracted |
+| FB error against 2/11 of TOP | divider bench, after a start-up staircase | 0.071 | 0.087 | 0.092 | % | 0.5 or less | divider | CI 4d444a9 | extracted |
+| Reverse charge per toggle, stage 2 | 10 uA | 0.98 | 1.71 | 3.80 | % of the packet | 5 or less | doubler | CI 4d444a9 | schematic |
+| Stage-2 transfer end after its CLK edge | 10 uA | 20.7 | 20.7 | 22.6 | ns | before the next strobe at 25 | doubler | CI 4d444a9 | schematic |
+| Toggles without a pump request | every regulation record | 0 | 0 | 0 | | none | regulation | CI 4d444a9 | rail |
+| Toggles on a decision after the capture edge | all 18 regulation records a corner | 0 | 0 | 2 | | | regulation | CI 4d444a9 | rail |
+
+A mismatch sample is measured over a 1 us window at 10 uA and over 3 us without load, and a nominal record over 2 us and 4 us. The two late decisions are mismatch samples 2 and 3 at slow_cold with 10 uA, in which FB sat within a fraction of a millivolt of VREF and the phase took the previous decision. They cost one packet each and no figure of those records leaves its row.
+
+## 5. Typical characteristics
+
+The plots below were drawn from the records of `make datasheet`, which runs each bench through `signoff sim` as the sign-off would and draws every plot with `doc/plots/datasheet.tcl` (one procedure a plot, named in each caption) through gnuplot. The records and plots were made by `make datasheet` on a clean clone of commit 0c2c731 with an empty HOME (22.5 minutes, 45.5 CPU minutes), whose cells and decks are those of 4d444a9. Every whole-rail record uses the rail netlist of section 4 and nominal devices. The figures in the plots' keys agree with those of the run CI 4d444a9 to the digits shown.
+
+![Start-up from EN at three corners](plots/startup.png)
+
+Figure 1. Start-up from 0 V at tt, slow_cold and fast_hot with 10 uA and 100 pF, EN rising at 0.5 us. The dashed lines are the specification's band of 5.335 to 5.665 V. Drawn by `plot_startup` from the startup records.
+
+![Load step at tt](plots/loadstep.png)
+
+Figure 2. Output at tt through a load step from 0 to 10 uA at 1.5 us and back at 3.5 us, from the first microsecond on, over which the start state settles. Drawn by `plot_loadstep` from the loadstep record.
+
+![Ripple in regulation at tt](plots/ripple.png)
+
+Figure 3. Output ripple in regulation at tt with 10 uA, 400 ns of the record. Each edge of the stage-1 plate phase PA is one toggle, taken on the PUMP request that the comparator made at the edge before. Drawn by `plot_ripple` from the regulation record.
+
+![Output against supply and temperature at tt](plots/supply.png)
+
+Figure 4. Mean output at 10 uA against VDD at 27 C and against temperature at 1.8 V, typical process, with bars from the lowest to the highest output after the first microsecond. Drawn by `plot_supply` from the regulation records.
+
+![Comparator offset at three corners](plots/offset.png)
+
+Figure 5. Input-referred offset of the extracted comparator, 30 mismatch samples at each corner, in 1 mV bins. Drawn by `plot_offset` from the offset records, with the sigma of each corner from the row offset_sigma of the same run.
+
+## 6. Start-up and device stress
+
+The table gives the figures of a start-up from 0 V, the worst of 0 and 10 uA, and of an enable restart at 10 uA after a long pause (VOUT at 3.0 V) and a short one (5.4 V). Each stress figure is the worst over every 5 V device. All figures come from the run CI 4d444a9 on the rail netlist.
+
+| Figure | tt | slow_cold | fast_hot | Unit | Specification | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| Largest gate stress of a 5 V device, start-up | 3.50 | 3.60 | 3.55 | V | 5.5 or less | startup | met |
+| Largest drain stress of a 5 V device, start-up | 4.18 | 4.17 | 4.26 | V | 10.5 or less | startup | met |
+| Highest comparator input, start-up | 1.003 | 1.002 | 1.005 | V | 1.98 or less | startup | met |
+| Peak output after enable | 5.519 | 5.508 | 5.529 | V | 5.665 or less | startup | met |
+| Final mean output, last 2 us of 8 | 5.506 to 5.508 | 5.499 to 5.502 | 5.511 to 5.515 | V | 5.335 to 5.665 | startup | met |
+| Largest gate stress, restart from 3.0 and 5.4 V | 4.33, 3.77 | 4.21, 3.80 | 4.44, 3.82 | V | 5.5 or less | restart | met |
+| Switch junction forward bias, start-up | 1.23 | 1.25 | 1.16 | V | 0.4 or less | startup | missed |
+| Switch junction forward bias, restart from 3.0 and 5.4 V | 0.84, 0.61 | 0.89, 0.51 | 0.85, 0.63 | V | 0.4 or less | restart | missed |
+
+The junction rows are missed at the stage-2 level-up latch nodes, which the gate-phase kick drives past their rails while VOUT - V1 is still small, early in a start-up and after a long pause. The design failures record (section 4.1) gives the four attempts on these rows and the step that comes next.
+
+## 7. Crossings
+
+Each block's shortest bench ran once at the crossings of the specification's ranges, outside CI, with `make crossings` on 2026-12-21 after the booster change of this release. The crossings are fast_hot_low (ff, 1.7 V, 85 C), slow_hot_low (ss, 1.7 V, 85 C), slow_passives_fast (ss, 1.7 V, -20 C, resistors low, MIM high) and fast_passives_slow (ff, 1.9 V, 85 C, resistors high, MIM low). The blocks were simulated as schematics with nominal devices, and the offset with 30 mismatch samples. The table gives the range over the four crossings, as recorded in the design review record (section 3).
+
+| Figure | Bench | Limit | Range over the crossings |
+|---|---|---|---|
+| Toggle capture after a CLK edge (ns) | clkgen | 7 to 10 | 7.48 to 8.52 |
+| Four-phase step spacing (ns) | clkgen | 1 to 2 | 1.14 to 1.82 |
+| Reverse charge through a stage-2 switch (%) | doubler | 5 or less | 1.20 to 3.26 |
+| Stage-2 transfer end after its CLK edge (ns) | doubler | 25 or less | 19.1 to 24.5 (24.5 at slow_hot_low) |
+| Stage-1 level-up flips missed, V1 at 1.7 to 3.8 V | stage1 | 0 | 0 |
+| Stage-1 PMOS opened ahead of its plate fall (ns) | stage1 | 0 or more | 0.16 to 0.57 |
+| FB error against 2/11 of TOP (%) | divider | 0.5 or less | 0.061 to 0.192 |
+| Comparator offset sigma, 30 samples (mV) | offset | 4 or less | 2.19 to 2.27 |
+
+Every row was met. The whole rail has not been run at the crossings.
+
+## 8. Supply current and efficiency
+
+The table gives the current from VDD of the whole rail with nominal devices, averaged over whole toggle intervals of the regulation record, from the run CI 4d444a9 on the rail netlist. Efficiency is the output power at 10 uA over the power taken from VDD.
+
+| Figure | tt | slow_cold | fast_hot | Unit | Specification | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| Supply current, no load | 51.4 | 52.3 | 82.4 | uA | 100 or less at tt | regulation | met |
+| Supply current, 10 uA | 140.7 | 189.6 | 157.8 | uA | | regulation | printed |
+| Efficiency, 10 uA | 21.7 | 17.1 | 18.4 | % | 35 or more at tt (stretch) | regulation | missed |
+
+The overhead at 10 uA lies mainly in the clock generator's strobe path and in the charge that the booster spends on its gates at each toggle. The efficiency row is a stretch row and gates nothing.
+
+## 9. Area
+
+The comparator and divider are drawn, and their areas are the figures comparator.area_um2 and divider.area_um2 that signoff's LVS check reported in the run CI 4d444a9. The other blocks are not drawn. Their areas are estimates from the cell netlists, printed by `tclsh doc/area.tcl comparator=2989 divider=36840` from the netlists of this release. The script sums the device area of every instance below the top cell (gate, source and drain of each MOSFET, the body of each poly resistor, the plate of each MIM) and divides it by a fill factor of 0.30. The drawn divider covers 0.36 of its box with devices and the drawn comparator 0.14. The value 0.30 is taken near the divider's figure, because MIM plates, which pack more densely than small transistors, make up four fifths of the undrawn device area. The estimate places no MIM over active devices.
+
+| Block | Device area (um²) | Drawn (um²) | Fill | Area (um²) | Source |
+|---|---|---|---|---|---|
+| clkgen | 1,695 | | 0.30 | 5,649 | estimate |
+| doubler, stage 1 | 17,035 | | 0.30 | 56,784 | estimate |
+| booster | 529 | | 0.30 | 1,763 | estimate |
+| doubler, stage 2 | 4,942 | | 0.30 | 16,474 | estimate |
+| top-level passives (V1 reservoir, NMOS gate levels) | 4,576 | | 0.30 | 15,252 | estimate |
+| divider | 13,357 | 36,840 | 0.36 | 36,840 | drawn |
+| comparator | 411 | 2,989 | 0.14 | 2,989 | drawn |
+| Whole rail | 42,544 | | 0.31 | 135,751 | estimate |
+
+The stage-1 flying capacitors, two MIM plates 89.3 um square, are the largest part of the rail. The drawn cells are shown below. Both pictures are rendered from build/layout by `doc/plots/layout.py` through `make plots`, which `make datasheet` calls.
+
+![Comparator layout](plots/comparator_layout.png)
+
+Figure 6. Comparator layout. From the bottom, the rows hold the load and tail resistors, the common-centroid input quad, and the NMOS and PMOS logic of the StrongARM and SR latch.
+
+![Divider layout](plots/divider_layout.png)
+
+Figure 7. Divider layout, with the interdigitated resistor field of 13 units on the left and the FB and compensation plates on the right.
+
+## 10. Real-number model
+
+A real-number SystemVerilog model of the rail is part of this IP's plan. It takes its open-loop voltage, output resistance, comparator offset and delay from block benches at the same corner, and runs load-step records too long for the transistor-level benches. The model and its command bench are not built in this release, so the model's agreement figures with the transistors (mean output within 1 % and ripple within 25 % at tt and slow_cold) are not in this draft. Its plot against the transistor records will be added to section 5.
+
+## 11. Application notes
+
+**Load capacitor.** VOUT must carry the external 100 pF. Each toggle moves one packet of about Cp (Voc - VOUT) onto it, with Cp = 2.0 pF, so the step per toggle and the ripple scale with the inverse of the load capacitance, and a larger capacitor lengthens start-up roughly in proportion. Every figure above was simulated with 100 pF, and no other value has been run.
+
+**Reference.** VREF drives the comparator's preamplifier input directly, and each strobe kicks charge back onto it. The benches drive VREF through 10 kOhm with 1 pF at the pin, and the offset and output figures include that kickback. A source with a higher impedance or no capacitance at the pin will move the trip point, and has not been simulated. An error of the reference appears 5.5 times larger at VOUT.
+
+**Clock.** Both CLK edges strobe the comparator, so the pump decides at 40 MHz from a 20 MHz clock. The stage-2 transfer started by one edge must end before the next, 25 ns later. Sections 4 and 7 give its end at the corners and at the crossings, with the least margin at slow_hot_low, so the clock frequency must not rise above 20 MHz and the duty cycle must stay near 50 %. The benches drive CLK with 0.5 ns edges through 100 Ohm.
+
+**Enable.** EN is synchronised on the rising CLK edge. With EN low the pump phase is held, and VOUT decays through the divider (1.6 uA at 5.5 V), the string that sets the stage-2 NMOS gate level (0.5 uA) and the load. Section 6 lists the stress of a restart after such a pause.
+
+**Supply.** The benches drive VDD from an ideal source, and the current that the pump draws at each toggle has not been simulated through a supply network.
+
+## 12. Limits of this release
+
+The items below are open in this release and stand in the project's pending list, which CI prints after every run.
+
+| Item | State |
+|---|---|
+| Switch junction forward bias at start-up and restart | missed (section 6) |
+| Real-number model, mean and ripple agreement | not built (section 10) |
+| Efficiency at 10 uA, stretch row | missed (section 8) |
+| Planted fault, stage-2 flying capacitor ten times too small | not built |
+| Planted fault, divider tapped one unit off | not built |
+| Planted fault, clkgen toggle enabled by the inverted PUMP | not built |
+
+The clock generator, booster and doublers have no layout. Their figures rest on schematics with estimated wire and bottom-plate loads, and their area in section 9 is an estimate. Noise has not been analysed, because ngspice's devices are silent in transient and it has no periodic noise analysis. The stage-1 NMOS switches have less overdrive at slow_cold in regulation than the 1 V aim of the design review record (section 1, R4), though every regulation row is met there. A third doubler stage for a higher pulser rail is later work.
