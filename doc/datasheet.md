@@ -93,11 +93,11 @@ The table gives the figures of the CI run of this release (`.ci/run` on a clean 
 | Toggles without a pump request | every regulation record | 0 | 0 | 0 | | none | regulation | CI 4d444a9 | rail |
 | Toggles on a decision after the capture edge | all 18 regulation records a corner | 0 | 0 | 2 | | | regulation | CI 4d444a9 | rail |
 
-A mismatch sample is measured over a 1 us window at 10 uA and over 3 us without load, and a nominal record over 2 us and 4 us. The two late decisions are mismatch samples 2 and 3 at slow_cold with 10 uA, in which FB sat within a fraction of a millivolt of VREF and the phase took the previous decision. They cost one packet each and no figure of those records leaves its row.
+A mismatch sample is measured over a 1 us window at 10 uA and over 3 us without load, and a nominal record over 2 us and 4 us. The two late decisions are mismatch samples 2 and 3 at slow_cold with 10 uA, in which FB sat within a fraction of a millivolt of VREF and the phase took the previous decision. Each can add one packet, and every row is still met in those records.
 
 ## 5. Typical characteristics
 
-The plots below were drawn from the records of `make datasheet`, which runs each bench through `signoff sim` as the sign-off would and draws every plot with `doc/plots/datasheet.tcl` (one procedure a plot, named in each caption) through gnuplot. The records and plots were made by `make datasheet` on a clean clone of commit 0c2c731 with an empty HOME (22.5 minutes, 45.5 CPU minutes), whose cells and decks are those of 4d444a9. Every whole-rail record uses the rail netlist of section 4 and nominal devices. The figures in the plots' keys agree with those of the run CI 4d444a9 to the digits shown.
+The plots below were drawn by `make datasheet`, which runs each bench through `signoff sim` as the sign-off would and draws every plot with `doc/plots/datasheet.tcl` (one procedure a plot, named in each caption) through gnuplot. They were made on a clean clone of commit 0c2c731 with an empty HOME (22.5 minutes, 45.5 CPU minutes), whose cells and decks are those of 4d444a9. Every whole-rail record uses the rail netlist of section 4 and nominal devices. The figures in the plots' keys agree with those of the run CI 4d444a9 to the digits shown.
 
 ![Start-up from EN at three corners](plots/startup.png)
 
@@ -109,7 +109,7 @@ Figure 2. Output at tt through a load step from 0 to 10 uA at 1.5 us and back at
 
 ![Ripple in regulation at tt](plots/ripple.png)
 
-Figure 3. Output ripple in regulation at tt with 10 uA, 400 ns of the record. Each edge of the stage-1 plate phase PA is one toggle, taken on the PUMP request that the comparator made at the edge before. Drawn by `plot_ripple` from the regulation record.
+Figure 3. Output ripple in regulation at tt with 10 uA, 400 ns of the record. Each edge of the stage-1 plate phase PA is one toggle, captured shortly after the CLK edge whose decision raised PUMP. Drawn by `plot_ripple` from the regulation record.
 
 ![Output against supply and temperature at tt](plots/supply.png)
 
@@ -163,7 +163,7 @@ The table gives the current from VDD of the whole rail with nominal devices, ave
 | Supply current, 10 uA | 140.7 | 189.6 | 157.8 | uA | | regulation | printed |
 | Efficiency, 10 uA | 21.7 | 17.1 | 18.4 | % | 35 or more at tt (stretch) | regulation | missed |
 
-The overhead at 10 uA lies mainly in the clock generator's strobe path and in the charge that the booster spends on its gates at each toggle. The efficiency row is a stretch row and gates nothing.
+The overhead lies mainly in the clock generator's strobe and in the booster's switching. The efficiency row is a stretch row and gates nothing.
 
 ## 9. Area
 
@@ -192,13 +192,13 @@ Figure 7. Divider layout, with the interdigitated resistor field of 13 units on 
 
 ## 10. Real-number model
 
-A real-number SystemVerilog model of the rail is part of this IP's plan. It takes its open-loop voltage, output resistance, comparator offset and delay from block benches at the same corner, and runs load-step records too long for the transistor-level benches. The model and its command bench are not built in this release, so the model's agreement figures with the transistors (mean output within 1 % and ripple within 25 % at tt and slow_cold) are not in this draft. Its plot against the transistor records will be added to section 5.
+The specification asks for a real-number SystemVerilog model of the rail. It takes its open-loop voltage, output resistance, comparator offset and delay from block benches at the same corner, and runs load-step records too long for the transistor-level benches. The model and its command bench are not built in this release, so the model's agreement figures with the transistors (mean output within 1 % and ripple within 25 % at tt and slow_cold) are not in this draft. Its plot against the transistor records will be added to section 5.
 
 ## 11. Application notes
 
 **Load capacitor.** VOUT must carry the external 100 pF. Each toggle moves one packet of about Cp (Voc - VOUT) onto it, with Cp = 2.0 pF, so the step per toggle and the ripple scale with the inverse of the load capacitance, and a larger capacitor lengthens start-up roughly in proportion. Every figure above was simulated with 100 pF, and no other value has been run.
 
-**Reference.** VREF drives the comparator's preamplifier input directly, and each strobe kicks charge back onto it. The benches drive VREF through 10 kOhm with 1 pF at the pin, and the offset and output figures include that kickback. A source with a higher impedance or no capacitance at the pin will move the trip point, and has not been simulated. An error of the reference appears 5.5 times larger at VOUT.
+**Reference.** VREF drives a gate of the comparator's input pair directly, and each strobe kicks some charge back onto it through the preamplifier. The benches drive VREF through 10 kOhm with 1 pF at the pin, and the offset and output figures include that kickback. A source with a higher impedance or no capacitance at the pin will move the trip point, and has not been simulated. An error of the reference appears 5.5 times larger at VOUT.
 
 **Clock.** Both CLK edges strobe the comparator, so the pump decides at 40 MHz from a 20 MHz clock. The stage-2 transfer started by one edge must end before the next, 25 ns later. Sections 4 and 7 give its end at the corners and at the crossings, with the least margin at slow_hot_low, so the clock frequency must not rise above 20 MHz and the duty cycle must stay near 50 %. The benches drive CLK with 0.5 ns edges through 100 Ohm.
 
