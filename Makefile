@@ -54,12 +54,13 @@ plots: layout
 	done
 
 #---- datasheet
-# Records and plots of the datasheet, outside CI. A start-up at slow_cold
-# alone takes 10 to 14 CPU minutes. Each record set has a folder of its own,
-# because signoff sim empties its output folder first. signoff sim exits 1
-# when a figure misses a row at a load or supply that the row does not name
-# (supply_current at 10 uA), so exit 1 is let through, and the plot script
-# fails on any record or figure that a run did not leave.
+# Records and plots of the datasheet, outside CI. The whole target took 23
+# minutes on four cores, most of it in the start-up at slow_cold. Each record
+# set has a folder of its own, because signoff sim empties its output folder
+# first. signoff sim exits 1 when a figure misses a row at a load or supply
+# that the row does not name (supply_current at 10 uA), so exit 1 is let
+# through, and the plot script fails on any record or figure that a run did
+# not leave.
 DATASHEET := build/datasheet
 SIM_CORES ?= 4
 SIM        = signoff sim -j $(SIM_CORES) $(CONFIG)
