@@ -151,7 +151,8 @@ proc trace {record name from to} {
     return [list [lmap t $times {expr {1e6 * $t}}] $values]
 }
 
-# Dashed lines across the plot at the edges of the output band.
+# Dashed lines across the plot at the edges of the output band. The output
+# axes widen past their usual span rather than clip a sample.
 proc band_lines {} {
     return [lmap level $::band {
         format "set arrow from graph 0, first %s to graph 1, first %s nohead dt 2 lc rgb '#777777'" $level $level
@@ -199,7 +200,8 @@ proc plot_startup {} {
     draw startup 720 420 [join [list \
         "set xlabel 'Time (us)'" \
         "set ylabel 'VOUT (V)'" \
-        "set yrange \[0:6\]" \
+        "set autoscale yfix" \
+        "set yrange \[*<0:6<*\]" \
         "set key right center" \
         {*}[band_lines] \
         "plot [join $lines {, }]"] \n]
@@ -216,7 +218,8 @@ proc plot_loadstep {} {
     draw loadstep 720 360 [join [list \
         "set xlabel 'Time (us)'" \
         "set ylabel 'VOUT (V)'" \
-        "set yrange \[5.30:5.70\]" \
+        "set autoscale yfix" \
+        "set yrange \[*<5.30:5.70<*\]" \
         "set key right top" \
         {*}[band_lines] \
         "plot '$data' using 1:2 with lines lw 1.2 lc rgb '[dict get $::colours tt]'\
@@ -283,7 +286,8 @@ proc plot_supply {} {
     draw supply 720 360 [join [list \
         "set multiplot layout 1,2" \
         "set ylabel 'VOUT (V)'" \
-        "set yrange \[5.30:5.70\]" \
+        "set autoscale yfix" \
+        "set yrange \[*<5.30:5.70<*\]" \
         "set key at graph 0.5, graph 0.25 center" \
         {*}[band_lines] \
         "set xlabel 'VDD (V), 27 C'" \
@@ -300,33 +304,37 @@ proc plot_supply {} {
 
 #---- comparator offset, 30 samples at each corner
 proc plot_offset {} {
-    set width 1.0
-    set span  8
+    set width   1.0
+    set span    8
+    set highest 12
     foreach corner $::corners {
-        set offsets($corner) {}
+        set offsets {}
         foreach run [runs offset offset] {
             if {[dict get $run corner] eq $corner} {
-                lappend offsets($corner) [figure $run offset_mv]
+                lappend offsets [figure $run offset_mv]
             }
         }
-        if {[llength $offsets($corner)] != 30} {
-            error "plot_offset: [llength $offsets($corner)] samples at $corner, not 30"
+        if {[llength $offsets] != 30} {
+            error "plot_offset: [llength $offsets] samples at $corner, not 30"
         }
-        foreach offset $offsets($corner) {
+
+        # The axes grow to hold every sample, so none falls outside the plot.
+        set bins($corner) [dict create]
+        foreach offset $offsets {
             set span [expr {max($span, ceil(abs($offset)) + 1)}]
+            dict incr bins($corner) [expr {$width * (floor($offset / $width) + 0.5)}]
+        }
+        dict for {centre count} $bins($corner) {
+            set highest [expr {max($highest, $count)}]
         }
     }
 
-    set body [list "set multiplot layout 3,1" "set xrange \[-$span:$span\]" "set yrange \[0:12\]" \
-                  "set ytics 0,4,12" "set style fill solid 0.6 noborder" "set boxwidth [expr {0.9 * $width}]" \
+    set body [list "set multiplot layout 3,1" "set xrange \[-$span:$span\]" "set yrange \[0:$highest\]" \
+                  "set ytics 0,4" "set style fill solid 0.6 noborder" "set boxwidth [expr {0.9 * $width}]" \
                   "set key left top" "set ylabel 'Samples'"]
     foreach corner $::corners {
-        set bins [dict create]
-        foreach offset $offsets($corner) {
-            dict incr bins [expr {$width * (floor($offset / $width) + 0.5)}]
-        }
-        set centres [lsort -real [dict keys $bins]]
-        set data  [write_data offset_$corner $centres [lmap centre $centres {dict get $bins $centre}]]
+        set centres [lsort -real [dict keys $bins($corner)]]
+        set data  [write_data offset_$corner $centres [lmap centre $centres {dict get $bins($corner) $centre}]]
         set sigma [format %.2f [row_value offset offset_sigma "$corner, sigma of 30 samples"]]
         if {$corner eq [lindex $::corners end]} {
             lappend body "set xlabel 'Input-referred offset (mV)'"
