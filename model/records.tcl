@@ -90,7 +90,7 @@ foreach corner $corners {
             }
         } message]} {
             set figures [lrepeat 6 -]
-            set status "failed: $message"
+            set status "failed: [lindex [split $message \n] 0]"
         }
         lappend rows [list $corner $name {*}$figures $status]
         puts "$corner $name: $figures $status"
@@ -115,4 +115,23 @@ puts $channel "|---|---|---|---|---|---|---|---|---|"
 foreach row $rows {
     puts $channel "| [join $row { | }] |"
 }
+puts $channel ""
+puts $channel "The parameters of each corner, from its blocks bench:"
+puts $channel ""
+puts $channel "| Corner | Voc (V) | Cp (pF) | Rout (kOhm) | Dip (pC) | Transfer tau (ns) | Preamplifier tau (ns) | Offset (mV) | Delay (ns) |"
+puts $channel "|---|---|---|---|---|---|---|---|---|"
+foreach corner $corners {
+    set p $parameters($corner)
+    puts $channel [format "| %s | %.3f | %.3f | %.2f | %.3f | %.2f | %.2f | %.2f | %.2f |" $corner \
+        [dict get $p VOC] [expr {1e12 * [dict get $p CP]}] [expr {1e-3 * [dict get $p ROUT]}] \
+        [expr {1e12 * [dict get $p Q_DIP]}] [expr {1e9 * [dict get $p TAU_TRANSFER]}] \
+        [expr {1e9 * [dict get $p TAU_PRE]}] [expr {1e3 * [dict get $p VOS]}] [expr {1e9 * [dict get $p T_DECISION]}]]
+}
 close $channel
+
+#---- result
+# The table keeps every record, failures too; the target fails after it.
+if {[llength [lsearch -all -inline -not -exact [lmap row $rows {lindex $row end}] ok]]} {
+    puts stderr "records: a record failed or left the band, see [file tail $table]"
+    exit 1
+}

@@ -4,6 +4,7 @@
 #------------------------------------------------------------------------------
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root meas meas.tcl]
+source [file join $root model icarus.tcl]
 
 set records [file join $root build datasheet]
 set work    [file join $records plots]
@@ -346,11 +347,85 @@ proc plot_offset {} {
     draw offset 720 480 [join $body \n]
 }
 
+#---- model against the transistors at tt and slow_cold
+proc plot_model {} {
+    set body [list "set multiplot layout 2,1" "set ylabel 'VOUT (V)'" "set key outside right top"]
+    foreach corner {tt slow_cold} {
+        set folder [file join $::records model spec model $corner]
+        set transistor [meas::read_record [file join $folder regulation.dat]]
+        set model [model::read_csv [file join $folder model_agreement record.csv]]
+        set spice [write_data model_spice_$corner {*}[trace $transistor v(vout) 2e-6 3e-6]]
+        lassign [meas::window [dict get $model times] [dict get $model vout] 2e-6 3e-6] times values
+        set real [write_data model_real_$corner [lmap t $times {expr {1e6 * $t}}] $values]
+        foreach name {transistor_ripple_mv model_ripple_mv} {
+            set $name [format %.1f [command_figure $folder $name]]
+        }
+        if {$corner eq "slow_cold"} {
+            lappend body "set xlabel 'Time (us)'"
+        }
+        lappend body "set title '$corner, 10 uA, ripple from 1 to 5 us: $transistor_ripple_mv mV transistors, $model_ripple_mv mV model'" \
+            "plot '$spice' using 1:2 with lines lw 1.2 lc rgb '[dict get $::colours $corner]' title 'transistors',\
+                  '$real' using 1:2 with lines lw 1.2 dt 2 lc rgb '#333333' title 'model'"
+    }
+    lappend body "unset multiplot"
+    draw model 760 520 [join $body \n]
+}
+
+# A figure that a command bench printed as "name = number".
+proc command_figure {folder name} {
+    set path [file join $folder command.log]
+    if {![file isfile $path]} {
+        error "command_figure: no command.log in $folder"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+        error "command_figure: $path prints no $name"
+    }
+    return $value
+}
+
+#---- long records of the model at three corners
+# Each record is drawn as its lowest and highest output in every
+# microsecond, which shows the band that the ripple fills.
+proc plot_records {} {
+    set folder [file join $::root build model records]
+    foreach name {loadstep burst} span {{0 1100} {200 300}} {
+        lassign $span from to
+        set body [list "set multiplot layout 3,1" "set lmargin 10" "set rmargin 16" "set ylabel 'VOUT (V)'" "set key outside right top" \
+                      "set xrange \[$from:$to\]" "set autoscale yfix" "set yrange \[*<5.47:5.53<*\]"]
+        foreach corner $::corners {
+            set run [model::read_csv [file join $folder $corner model_$name record.csv]]
+            set bins [dict create]
+            foreach time [dict get $run times] value [dict get $run vout] {
+                set bin [expr {int($time * 1e6)}]
+                if {$bin < $from || $bin >= $to || $bin < 100} continue
+                if {[dict exists $bins $bin]} {
+                    lassign [dict get $bins $bin] low high
+                    dict set bins $bin [list [expr {min($low, $value)}] [expr {max($high, $value)}]]
+                } else {
+                    dict set bins $bin [list $value $value]
+                }
+            }
+            set centres [lsort -integer [dict keys $bins]]
+            set data [write_data records_${name}_$corner [lmap bin $centres {expr {$bin + 0.5}}] \
+                [lmap bin $centres {lindex [dict get $bins $bin] 0}] [lmap bin $centres {lindex [dict get $bins $bin] 1}]]
+            if {$corner eq [lindex $::corners end]} {
+                lappend body "set xlabel 'Time (us)'"
+            }
+            lappend body "plot '$data' using 1:2:3 with filledcurves lc rgb '[dict get $::colours $corner]' title '$corner'"
+        }
+        lappend body "unset multiplot"
+        draw model_$name 720 520 [join $body \n]
+    }
+}
+
 #==============================================================================
 # Main
 #==============================================================================
 
-set plots {startup loadstep ripple supply offset}
+set plots {startup loadstep ripple supply offset model records}
 if {[llength $argv] > 0} {
     set plots $argv
 }

@@ -100,15 +100,28 @@ make regulation
 make test
 ```
 
-`make layout` draws the comparator and divider into `build/layout/`. `make bench BENCH=startup CORNER=slow_cold` runs any other bench at one corner, `make crossings` runs the block benches once at the crossings of the specification's ranges, `make plots` redraws the layout pictures in `doc/plots/`, `make datasheet` runs the benches behind the datasheet's plots and draws them (outside CI, with gnuplot from Debian, which it installs when missing), and `make signoff` runs the whole sign-off of the rail.
+`make layout` draws the comparator and divider into `build/layout/`. `make bench BENCH=startup CORNER=slow_cold` runs any other bench at one corner, `make crossings` runs the block benches once at the crossings of the specification's ranges, `make plots` redraws the layout pictures in `doc/plots/`, `make model-records` runs the model's long records at each corner, `make datasheet` runs the benches behind the datasheet's plots and draws them (outside CI, with gnuplot from Debian, which it installs when missing), and `make signoff` runs the whole sign-off of the rail.
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, Netgen, KLayout, Icarus Verilog 13, Tcl and make. `signoff run` on each configuration in `signoff/` judges every row of the specification at every corner, and for the drawn cells also DRC, LVS and extraction. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list.
 
 ### 5.1 Model
 
-The real-number model of the rail, `model/tobdoublerail.sv`, holds one module a block and the top `tobdoublerail_model`, and runs in Icarus Verilog 13 (`iverilog -g2012`, `vvp -n`). Every analog state advances on one shared time step DT of 0.1 ns. Its parameters default to typical values, and the command bench that would set them from the block benches at each corner is not built yet. The self-checking testbench `model/tb/selfcheck.sv` holds the model to known answers: the open-loop level VOC - ILOAD/(2 f CP) at 10 and 50 uA, the regulated mean (VREF + VOS)/RATIO for offsets of +5, 0 and -5 mV, and a held enable that never toggles, never lifts VOUT and leaves no control signal unknown.
+The real-number model of the rail, `model/tobdoublerail.sv`, holds one module a block and the top `tobdoublerail_model`, and runs in Icarus Verilog 13 (`iverilog -g2012`, `vvp -n`). The pump delivers one packet Cp (Voc - VOUT) per toggle, less a dip drawn from VOUT ahead of the transfer, into the load capacitance; the divider is its ratio; the comparator decides at each strobe on a first-order lag of FB - VREF against its offset and answers after its decision delay; the clock generator samples EN and toggles the phase on PUMP as the cell does. Every analog state advances on one shared time step DT of 0.1 ns.
 
-The record testbench `model/tb/record.sv` runs long records. Each model parameter is a top-level parameter of it (for example `iverilog -g2012 -P record.CP=1.5e-12`), and the following settings control the run.
+The parameters come from block benches at each corner, run by the command `model/run.tcl` through the sign-off's header and netlist, so the comparator and divider are the extracted ones. The table lists them.
+
+| Parameter | Bench | Measured as |
+|---|---|---|
+| VOC, CP | `benches/pump.sp` | net charge per toggle with the output held at 5.3 and 5.7 V, the pump toggling at every decision |
+| Q_DIP, T_DIP_START, T_DIP_END | `benches/pump.sp` | the charge drawn from the output ahead of the transfer, and the window of a uniform draw with its mean and spread |
+| T_FORWARD, TAU_TRANSFER | `benches/pump.sp` | start and time constant of an exponential with the mean and spread of the forward current |
+| T_CAPTURE, T_STROBE, R_REST | `benches/pump.sp` | capture and strobe after each CLK edge; the rail's own drain on VOUT with EN low |
+| RATIO, C_RAIL, TAU_PRE | `benches/preamp.sp` | FB over TOP at DC, the divider's capacitance at 1 MHz, and 63 % of the preamplifier's response to a 2 mV step on FB |
+| VOS, T_DECISION | `benches/offset.sp` | the comparator's trip point and decision delay |
+
+The `blocks` bench of the sign-off prints the parameters, and the row pump_rout holds the pump's output resistance at slow_cold. The `model` bench adds the transistor reference record (the regulation deck at 10 uA, run to 5 us) and the model from the same start, and prints `mean_error_pct` and `ripple_error_pct` over the window from 1 to 5 us for the rows model_mean and model_ripple, and the model's start-up for the row model_startup. `make model-records` runs the model over long load-step and burst records at each corner and writes `doc/model_records.md`.
+
+The self-checking testbench `model/tb/selfcheck.sv` holds the model to known answers: the open-loop level VOC - ILOAD/(2 f CP) at 10 and 50 uA, the regulated mean (VREF + VOS)/RATIO for offsets of +5, 0 and -5 mV, and a held enable that never toggles, never lifts VOUT and leaves no control signal unknown. The record testbench `model/tb/record.sv` runs long records. Each model parameter is a top-level parameter of it (for example `iverilog -g2012 -P record.CP=1.5e-12`), and the following settings control the run.
 
 | Setting | Default | Function |
 |---|---|---|
@@ -122,7 +135,7 @@ The record testbench `model/tb/record.sv` runs long records. Each model paramete
 | `+load=FILE` | | load profile, one line `time_s current_A` a step, held from its time on |
 | `+record=FILE` | | CSV record with the columns `time,vout,fb,pump,phase` |
 
-At the end of a run it prints `vout_min_v`, `vout_max_v`, `toggles` and `pairs`, where a pair is a toggle on the CLK edge after another toggle. A load profile that cannot be opened or read stops the run with a non-zero exit status. A 1 ms record from 5.5 V with the load stepping to 10 uA at 1 us (`RECORD_EVERY` 1000) took 41, 55 and 60 s of CPU in three runs on this machine, which other simulations shared at the time.
+At the end of a run it prints `vout_min_v`, `vout_max_v`, `toggles` and `pairs`, where a pair is a toggle on the CLK edge after another toggle. A load profile that cannot be opened or read stops the run with a non-zero exit status. A 1 ms record took 41 to 60 s of CPU on this machine.
 
 ## 6. Files
 
@@ -130,9 +143,9 @@ At the end of a run it prints `vout_min_v`, `vout_max_v`, `toggles` and `pairs`,
 |---|---|
 | `cells/` | one block a file: clkgen, booster, doubler, divider, comparator and the top cell |
 | `layout/` | Magic scripts that draw the comparator and the divider |
-| `benches/` | ngspice decks: regulation, startup, restart, loadstep, offset, doubler, stage1, levelup, divider, clkgen, with the shared rail stimulus and rest state |
+| `benches/` | ngspice decks: regulation, startup, restart, loadstep, offset, doubler, stage1, levelup, divider, clkgen, and the model's pump and preamp block benches, with the shared rail stimulus and rest state |
 | `meas/` | Tcl measurements run as bench post scripts, the stress probe table and its include generator |
-| `model/` | the real-number model of the rail, its self-checking testbench and its record testbench |
+| `model/` | the real-number model of the rail, its self-checking and record testbenches, the command benches that set it from the block benches, and the long records |
 | `tests/` | tcltest files, `tests/cases/` with the known-answer records and their generator, load profiles and a planted model bug |
 | `signoff/` | the configurations of the rail, the comparator and the divider, the locked limits copy, the planted layout fault, the crossings configuration and the pending list |
 | `doc/` | datasheet, design review record, design failures, the area estimate and the plots with their generators |
