@@ -869,3 +869,54 @@ Fix
    The regulation, start-up, restart and load-step decks run with device
    bypass. The step limit stays at 0.5 ns, and trtol = 15 stays in the
    regulation deck alone.
+
+8. Model
+========
+
+8.1 One packet per decision without the preamplifier's settling
+----------------------------------------------------------------
+
+Seen
+   A first form of the model equations, in which the comparator decided
+   on FB itself at each strobe, was run as a short script with the block
+   parameters of the pump bench at slow_cold (outside the project, not
+   committed). Over the window from 1 to 5 us of the regulation start at
+   10 uA it gave 15.1 mV of ripple and no back-to-back toggle, against
+   18.1 mV and three back-to-back toggles in the transistor record of the
+   same start (schematic pump, extracted comparator and divider), 17 %
+   low.
+
+Cause
+   A record of the transistor rail with FB, VREF and both preamplifier
+   outputs saved (slow_cold, 10 uA, 5 us) showed each pair following a
+   toggle taken about 2.8 mV under the trip point. The dip ahead of that
+   packet drives the preamplifier toward a pump decision, and the packet
+   arrives 18 to 23 ns after its CLK edge, so at the next strobe the
+   preamplifier output still lags the packet by about 3 to 4 mV of VOUT.
+   The decision after it then asks for a second packet. The dip and the
+   second packet are also what set the lowest and highest output, so a
+   model without them reads the ripple low.
+
+Fix
+   The model's comparator decides on a first-order lag of FB - VREF whose
+   time constant is the preamplifier's settling from its block bench, and
+   the pump delivers the dip and the packet with the timing of the pump
+   bench. Model bench at slow_cold (schematic pump, extracted comparator
+   and divider): 18.5 against 18.1 mV, five against three back-to-back
+   toggles, mean within 0.06 %.
+
+8.2 A deck check that took a requested stop for an error
+--------------------------------------------------------
+
+Seen
+   The model bench stopped on the offset deck, whose log carried
+   "doAnalyses: pause requested".
+
+Cause
+   The offset deck stops its search transient with ``stop when`` once
+   PUMP has fallen, and ngspice logs that pause with the same doAnalyses
+   prefix as an aborted analysis, which the first check searched for.
+
+Fix
+   The bench treats only an aborted simulation, a time step too small, an
+   error line, a non-zero exit and a missing record as a failed deck.
