@@ -24,9 +24,12 @@ if {$to < 2e-6} {
 #---- toggles
 # A toggle is any edge of the stage-1 plate phase PA. Without load the
 # dividers drain about 21 mV a microsecond against packets of 10 to 30 mV,
-# so a window of 3 or 4 us holds two to nine toggles. It must hold at least
-# two, one whole rest interval, or the figures would stand on a pump that
-# never ran.
+# so a window of 3 or 4 us holds two to nine toggles. The row
+# regulation_toggles holds it to two, one whole rest interval, because
+# fewer would leave the figures standing on a pump that never ran. Such a
+# record still prints its output figures, which a rail that has lost
+# regulation fails by value, and leaves out those that need whole toggle
+# intervals, whose rows then read not measured.
 set toggles {}
 foreach time [meas::crossings $times [column v(xdut.pa)] [expr {$vdd / 2}]] {
     if {$time > $from && $time < $to - 25e-9} {
@@ -34,9 +37,10 @@ foreach time [meas::crossings $times [column v(xdut.pa)] [expr {$vdd / 2}]] {
     }
 }
 puts "toggles = [llength $toggles]"
-if {[llength $toggles] < 2} {
-    error [format "post_regulation: %d toggles from %g s to %g s, fewer than\
-           the 2 that the window needs" [llength $toggles] $from $to]
+set pumped [expr {[llength $toggles] >= 2}]
+if {!$pumped} {
+    puts [format "note: %d toggles from %g s to %g s, fewer than the 2 that the\
+          supply, packet and switch figures need" [llength $toggles] $from $to]
 }
 
 #---- requests
@@ -58,6 +62,14 @@ set vout [column v(vout)]
 set vout_v    [meas::mean $times $vout $from $to]
 set ripple_mv [expr {1e3 * [meas::ripple $times $vout $from $to]}]
 set v1_v      [meas::mean $times [column v(xdut.v1)] $from $to]
+puts "vout_v = $vout_v"
+puts "ripple_mv = $ripple_mv"
+puts "v1_v = $v1_v"
+
+#---- figures over whole toggle intervals
+if {!$pumped} {
+    exit 0
+}
 
 #---- supply
 # Averaged from the first to the last toggle of the window, over whole toggle
@@ -67,11 +79,8 @@ set last  [lindex $toggles end]
 set idd_ua [expr {-1e6 * [meas::mean $times [column i(vdd)] $first $last]}]
 set efficiency_pct [expr {100.0 * $vout_v * $iload / ($vdd * $idd_ua * 1e-6)}]
 
-puts "vout_v = $vout_v"
-puts "ripple_mv = $ripple_mv"
 puts "idd_ua = $idd_ua"
 puts "efficiency_pct = $efficiency_pct"
-puts "v1_v = $v1_v"
 
 #---- packets
 # The step is taken 20 ns after each toggle, once the stage-2 transfer has
