@@ -89,16 +89,20 @@ proc same {first second} {
 
 # Figures that the bench's post script printed as "name = number".
 proc figure {run name} {
-    set path [file join [dict get $run folder] post.log]
+    return [printed [file join [dict get $run folder] post.log] $name]
+}
+
+# A figure printed as "name = number" in a log.
+proc printed {path name} {
     if {![file isfile $path]} {
-        error "figure: no post.log in [dict get $run folder]"
+        error "printed: no $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
     if {![regexp -line "^$name = (\\S+)\$" $text -> value]
             || ![string is double -strict $value]} {
-        error "figure: $path prints no $name"
+        error "printed: $path prints no $name"
     }
     return $value
 }
@@ -358,7 +362,7 @@ proc plot_model {} {
         lassign [meas::window [dict get $model times] [dict get $model vout] 2e-6 3e-6] times values
         set real [write_data model_real_$corner [lmap t $times {expr {1e6 * $t}}] $values]
         foreach name {transistor_ripple_mv model_ripple_mv} {
-            set $name [format %.1f [command_figure $folder $name]]
+            set $name [format %.1f [printed [file join $folder command.log] $name]]
         }
         if {$corner eq "slow_cold"} {
             lappend body "set xlabel 'Time (us)'"
@@ -369,21 +373,6 @@ proc plot_model {} {
     }
     lappend body "unset multiplot"
     draw model 760 520 [join $body \n]
-}
-
-# A figure that a command bench printed as "name = number".
-proc command_figure {folder name} {
-    set path [file join $folder command.log]
-    if {![file isfile $path]} {
-        error "command_figure: no command.log in $folder"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
-        error "command_figure: $path prints no $name"
-    }
-    return $value
 }
 
 #---- long records of the model at three corners
