@@ -74,9 +74,6 @@ proc meas::packet_shape {samples step} {
 
     set dip [meas::lobe [lrange $samples 0 $split] 0 $step -1]
     set forward [meas::lobe [lrange $samples $split end] $split $step 1]
-    if {[dict get $forward net] <= 0.0} {
-        error "packet_shape: the current after the dip delivers no net charge"
-    }
     set root3 [expr {sqrt(3.0)}]
     return [dict create \
         dip_charge     [expr {-[dict get $dip net]}] \

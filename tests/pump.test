@@ -50,9 +50,12 @@ test pump-2.3 {a charge off by a factor of 2 fails the match} -body {
          [within {0.4e-12 0.004e-12} [expr {0.5 * [dict get $shape dip_charge]}]]
 } -result {0 0}
 
-test pump-2.4 {a swapped sign leaves no net charge after the dip} -body {
-    shape -1
-} -returnCodes error -result {packet_shape: the current after the dip delivers no net charge}
+test pump-2.4 {a swapped sign reads the dip as the packet} -body {
+    set shape [shape -1]
+    list [within {0.4e-12 0.004e-12} [dict get $shape dip_charge]] \
+         [within {1.2e-12 0.012e-12} [dict get $shape forward_charge]] \
+         [within {10e-9 0.05e-9} [dict get $shape forward_start]]
+} -result {0 0 0}
 
 test pump-2.5 {a toggle with no current below zero ahead of its peak fails} -body {
     meas::packet_shape {1e-6 2e-6 5e-6 1e-6} 0.1e-9
