@@ -10,7 +10,8 @@ calculation against the specification, and corrected. The table below keeps
 each finding with its fix and the test or run that covers it, with the
 bench and corner of each figure. Figures are schematic figures unless they
 are marked extracted. "Sign-off run" means the sign-off run of CI on a clean
-clone of the first cut.
+clone of the first cut, and "CI run of da6af6f" that of this release, which
+gives each finding's status at this release.
 
 .. list-table::
    :header-rows: 1
@@ -30,16 +31,21 @@ clone of the first cut.
      - Budgets restated with Cp and V1*. The design uses C1 = 16 pF,
        C2 = 4 pF (Cp = 2.0 pF) and a 3 pF reservoir on V1.
      - regulation prints v1_v and the output step per toggle (raw step
-       20 ns after a toggle, droop included). Sign-off run, 10 uA: v1_v
-       3.11, 3.01 and 3.21 V and steps of 21.0, 11.0 and 32.3 mV at tt,
-       slow_cold and fast_hot.
+       20 ns after a toggle, droop included). CI run of da6af6f, 10 uA:
+       v1_v 3.11, 3.01 and 3.21 V and steps of 17.0, 7.2 and 27.8 mV at
+       tt, slow_cold and fast_hot (21.0, 11.0 and 32.3 mV in the first
+       cut's sign-off run, before the wider stage-2 switches). The model
+       bench reads Cp at 2.36, 2.15 and 2.61 pF at tt, slow_cold and
+       fast_hot from the pump's charge per toggle.
    * - R2
      - A clock-generator fault that toggles on one CLK edge only adds one
        droop step to the ripple and fails no row.
      - serious
      - The planted clock-generator fault is the toggle enabled by the
        inverted PUMP.
-     - FAULT_CLKGEN_STATUS
+     - Built as a patch of the toggle NAND's input. CI run of da6af6f:
+       caught by function_tt, with no toggle in the window from the 5.3 V
+       start and a mean output of 5.073 V (W9).
    * - R3
      - With PMOS gates on the opposite flying node, VOUT refills a falling
        flying capacitor through a switch that is still on.
@@ -61,9 +67,9 @@ clone of the first cut.
        VNH by cross-coupled restorers, so the off gate sits exactly at VNH
        and the on gate at VNH plus 93 % of the swing.
      - regulation prints the least |Vgs| of each conducting switch against
-       a threshold reference. Sign-off run, 10 uA: stage-1 NMOS |Vgs| 1.44,
-       1.44 and 1.45 V against thresholds of 0.75, 0.86 and 0.62 V at tt,
-       slow_cold and fast_hot, so 0.57 V of overdrive at slow_cold. The 1 V
+       a threshold reference. CI run of da6af6f, 10 uA: stage-1 NMOS |Vgs|
+       1.40, 1.39 and 1.41 V against thresholds of 0.75, 0.86 and 0.62 V at
+       tt, slow_cold and fast_hot, so 0.53 V of overdrive at slow_cold. The 1 V
        aim is not met. The coupled swing is V1 - VDD, not VDD, because the
        opposite node has already shared its charge with V1, and VNH1 can
        sit only about 0.25 V over VDD before the off switch conducts.
@@ -98,12 +104,13 @@ clone of the first cut.
      - The model's pump bench (clkgen, booster and both stages toggling at
        every decision, the output held at 5.3 and 5.7 V) gives a line of
        5.93 V open-loop level and 11.6 kOhm at slow_cold, 6.32 V and
-       10.6 kOhm at tt and 6.69 V and 9.6 kOhm at fast_hot (model bench,
-       this release). Rout is held at 33 kOhm at slow_cold by the row
-       pump_rout. The level of the line at slow_cold lies under the 6.6 V
-       aim, which a straight line fitted near regulation need not reach at
-       no load; start-up settles in 4.00 us at slow_cold with 10 uA (CI
-       run).
+       10.6 kOhm at tt (model bench, CI run of da6af6f) and 6.69 V and
+       9.6 kOhm at fast_hot (blocks bench of make model-records,
+       2026-12-21). Rout is held at 33 kOhm at slow_cold by the row
+       pump_rout. The line's level at slow_cold, 5.93 V, lies under the
+       6.6 V aim; it is read at 5.3 and 5.7 V, not at no load, and the
+       no-load level has not been run. Start-up at slow_cold with 10 uA
+       settles in 4.00 us (CI run of da6af6f).
    * - R8
      - The CPU table left out fault reruns and drawn cells.
      - moderate
@@ -113,8 +120,9 @@ clone of the first cut.
      - Minimum-size StrongARM devices give about 29 mV of offset sigma.
      - moderate
      - Preamplifier gain of 11 and a larger latch pair.
-     - offset bench, 30 samples at each corner: sigma 2.29, 2.22 and
-       2.21 mV at tt, slow_cold and fast_hot. The StrongARM alone gave
+     - offset bench, 30 samples at each corner, extracted comparator, CI
+       run of da6af6f: sigma 2.34, 2.28 and 2.31 mV at tt, slow_cold and
+       fast_hot. The StrongARM alone gave
        8.6 mV sigma in a block run at tt.
    * - R10
      - Without speed-up capacitors the divider lags FB by many decisions.
@@ -124,7 +132,8 @@ clone of the first cut.
        divider is now compensated tap by tap and drawn. divider bench (a
        start-up staircase and hold, comparator load), row fb_error of the
        divider's own configuration at 0.5 %: 0.087, 0.092 and 0.071 % on
-       the extracted divider at tt, slow_cold and fast_hot.
+       the extracted divider at tt, slow_cold and fast_hot (CI run of
+       da6af6f).
    * - R11
      - A third stage would exceed the gate and drain limits in its booster
        and level-up input.
@@ -137,9 +146,9 @@ clone of the first cut.
      - minor
      - 0.69 um divider units, level dividers counted, booster delay 3.5 to
        3.9 ns.
-     - Covered by the vout, supply_current and gate_stress rows. Sign-off
-       run: output 5.492 to 5.599 V over every corner, load and sample,
-       no-load supply current 48.0 uA at tt.
+     - Covered by the vout, supply_current and gate_stress rows. CI run of
+       da6af6f: output 5.489 to 5.532 V over every corner, load and sample,
+       no-load supply current 51.4 uA at tt, gate stress at most 3.60 V.
 
 2. Review of the first cut
 ==========================
@@ -147,7 +156,7 @@ clone of the first cut.
 The first cut was read at review as a designer would, and its whole-circuit
 records were read too. The plan was reviewed a second time from the
 specification alone (P1 to P4). Runs at the review added W1 to W3, runs
-of the previous release W4 and W5, and runs of this one W6. The table
+of the previous releases W4 to W6, and runs of this one W7 to W10. The table
 keeps each finding with the run that covers it. Block runs are named by
 bench and corner; "CI run" is the sign-off run of this release on a
 clean clone (section 4).
@@ -350,6 +359,64 @@ clean clone (section 4).
        request, one late decision in samples 2 and 3. Measurement tests
        on a generated record with a late decision. CI run: every
        regulation record.
+   * - W7
+     - The README's main job stopped after a second on a fresh clone, with
+       every row not measured, because it simulated the extracted
+       comparator and divider before anything had drawn them. CI drew the
+       layout first and never saw it.
+     - moderate
+     - Every target that simulates the rail with the drawn cells (regulation,
+       bench, signoff, model-records, datasheet) draws them first; the
+       crossings simulate schematics only. CI runs the main job first, on
+       its clean clone, before anything else builds the layout.
+     - A fresh clone of d93aae3 with an empty HOME: ``make regulation``
+       exited 0 after 2.3 minutes (tt: 5.505 V, 23.9 mV and 140.7 uA at
+       10 uA). CI run of da6af6f: the main job ran first and exited 0
+       after 4.2 minutes, with the rail's sign-off beside it from the fifth
+       second on, once the job had drawn the layout.
+   * - W8
+     - A model of one packet per decision, deciding on FB at the strobe,
+       read the slow_cold ripple 17 % low and showed none of the
+       back-to-back toggles of the transistor record (failure note 8.1).
+     - serious (model_ripple at slow_cold)
+     - The model's comparator decides on a first-order lag of FB - VREF
+       with the preamplifier's settling from its block bench, and the pump
+       delivers the dip and the packet with the pump bench's timing.
+     - model bench, rows model_mean and model_ripple at tt and slow_cold.
+       CI run of da6af6f: mean errors 0.035 and 0.058 %, ripple errors 3.9
+       and 2.3 % at tt and slow_cold (transistors 23.9 and 18.1 mV, model
+       24.8 and 18.5 mV), back-to-back toggles 0 and 3 on transistors, 0
+       and 5 in the model.
+   * - W9
+     - A rail whose pump stops (the planted clock-generator fault from the
+       5.3 V start) left the regulation record without toggles, and its
+       post script stopped with an error, so function_tt read not measured
+       and the fault counted as a crash, not a catch.
+     - moderate (the fault check)
+     - The record prints its output figures whatever the toggles, and a row
+       of the project's own, regulation_toggles, holds every regulation
+       record to two toggles in its window, so a pump that never ran still
+       fails, now by value. The figures that need whole toggle intervals
+       (supply current, packets, switch drive) are left out of such a
+       record, and their rows read not measured.
+     - A copy with the clock-generator fault, regulation at tt with 10 uA:
+       before the change the post script stopped and the row read not
+       measured; after it, no toggle, a mean of 5.073 V and function_tt
+       missed by value. CI run of da6af6f: regulation_toggles met in all
+       54 records (2 to 26 toggles), and the fault caught.
+   * - W10
+     - The planted stage-2 capacitor ten times too small leaves the pump's
+       line at slow_cold at 5.01 V and 36.3 kOhm (blocks bench with the
+       patch applied), under regulation, so the model's start-up never
+       settles and that figure cannot catch it.
+     - minor (the fault check)
+     - The fault is caught on the pump's output resistance, held at
+       33 kOhm at slow_cold by the row pump_rout (the budget of R7).
+       The margin is 10 %.
+     - CI run of da6af6f: caught at 36.3 kOhm against 33 at slow_cold,
+       11.6 kOhm without the patch. A first form of the packet-shape
+       measurement refused the weak pump's forward part and left the row
+       without a value (failure note 6.7).
 
 3. Crossings
 ============
@@ -423,45 +490,28 @@ costs about twice as much each. The 0.5 ns step limit sets 2,000 of the
 3,037 time points, and 10,000 of about 12,700 in a 5 us record without
 load, in which the loop only decides at each CLK edge.
 
-This release cut the cost as follows. Each change was checked against
-the figures of the record it replaced (failure note 7.4).
+The previous release cut the cost with device bypass in the whole-rail
+decks and a 4 us mismatch sample without load (failure note 7.4). This
+release adds the model's block benches, its transistor reference record
+and three planted faults to the rail's sign-off, and the main job ahead of
+it. Two changes to the order of the run keep the cores busy. The run starts
+each bench in the order of its first row, after the locked rows, so the
+long restart and doubler records now lead the project's own rows. CI starts
+the rail's sign-off as soon as the main job has drawn the layout, so the
+job's two records run beside it instead of alone on eight cores.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Change
-     - Check
-   * - Device bypass in the regulation, start-up, restart and load-step
-       decks, now that the phase flop's nodes are over the charge
-       tolerance (W4): a fifth to a quarter less CPU.
-     - Regulation without load at the three corners and with 10 uA at
-       tt: no toggle without a request, means within 0.5 mV, ripple
-       within 0.6 mV. Start-up at slow_cold with 10 uA: gate stress
-       3.483 against 3.486 V, settling 3.800 us in both. Restart from
-       3.0 V at slow_cold: gate stress 4.224 against 4.232 V. Load step
-       at tt: within 0.3 mV.
-   * - A mismatch sample without load runs 4 us (from 5). It gives only
-       the mean output.
-     - The 24 samples of the previous CI run: the mean from 1 to 3 us
-       lies within 2 mV of the mean from 1 to 5 us, and every sample
-       holds at least two toggles by 3.5 us. fast_hot, two samples at
-       4 us: three toggles each, means within 1 mV of the 5 us records.
-
-Tried and not taken: a step limit of 2 ns (a toggle without a request at
-fast_hot, ripple 15 % high at tt) or 1 ns (means moved 1.9 mV), trtol 15
-in the start-up deck (gate stress 4.51 against 3.49 V), the options
-rshunt, vntol and abstol (no change beyond the spread of repeated runs),
-and from the previous release a smaller charge tolerance, Gear
-integration and newtrunc.
-
-The CI run of this release took 37 minutes from start to end on eight
-cores and 273 CPU minutes (user time of ``.ci/run``), against 47 minutes
-and 339 CPU minutes for the previous release. A first run of the same
-release, which failed two mismatch samples on the request check before
-it moved to the capture edge (W6), took 39 minutes and 274 CPU minutes. The aim of 40 minutes is met; the aim of
-200 CPU minutes is not. The table gives each bench's share, from the
-start and end of each simulation, with eight runs at a time, so these
-wall times (276 minutes in all) run a little above the CPU time.
+The CI run of da6af6f (a clean clone with an empty HOME, 2026-12-21, eight
+cores, no other load) took 31.5 minutes from start to end and 221 CPU
+minutes (user time of ``.ci/run``). The main job ended after 4.2 minutes,
+the rail's sign-off after 30.5 minutes (spec 28.0 minutes, faults 2.5),
+and the comparator and divider configurations took 0.6 and 0.3 minutes
+after it. A first CI run of this release, on fbcab48, failed the
+stage-2 capacitor fault on a measurement guard (failure note 6.7), shared
+the machine at its start and was held stopped for about ten minutes
+during its sign-off, so its wall time (52 minutes) says nothing of the
+design; its spec figures were those of the run above. The table gives each bench's share of the CI run,
+from the start and end of each simulation's run folder, with eight runs at
+a time.
 
 .. list-table::
    :header-rows: 1
@@ -475,52 +525,177 @@ wall times (276 minutes in all) run a little above the CPU time.
      - 3 us at 10 uA (2 us for a mismatch sample), 5 us without load (4 us
        for a mismatch sample)
      - 54
-     - 142 s (205 s, tt without load)
-     - 128 min
+     - 117 s (197 s, tt without load, sample 4)
+     - 105 min
    * - rail, startup
      - 8 us
      - 6
-     - 661 s (850 s, slow_cold, 10 uA)
-     - 66 min
+     - 477 s (599 s, slow_cold, 10 uA)
+     - 48 min
    * - rail, restart
      - 6 us
      - 6
-     - 436 s (581 s, slow_cold from 3.0 V)
-     - 44 min
+     - 287 s (403 s, slow_cold from 3.0 V)
+     - 29 min
    * - rail, loadstep
      - 5 us
      - 3
-     - 282 s (309 s)
-     - 14 min
+     - 198 s (210 s)
+     - 10 min
    * - rail, doubler
      - 1.2 us, stage 2 with clkgen and booster
      - 3
-     - 278 s (294 s)
-     - 14 min
+     - 177 s (178 s)
+     - 9 min
+   * - rail, model
+     - pump 1.3 us, preamplifier, offset, reference 5 us, model
+     - 2
+     - 213 s (223 s, slow_cold)
+     - 7 min
    * - rail, offset
      - search, then 0.75 us, extracted comparator
      - 90
      - 3 s (4 s)
+     - 3.9 min
+   * - rail, blocks
+     - pump 1.3 us, preamplifier, offset
+     - 1
+     - 63 s
+     - 1.0 min
+   * - rail, faults
+     - regulation at tt with 10 uA (two), blocks at slow_cold
+     - 3
+     - 71, 140 and 71 s
      - 4.7 min
+   * - main job, regulation
+     - 3 us at 10 uA, 5 us without load, tt
+     - 2
+     - 215 s (240 s, without load)
+     - 7.2 min
    * - comparator, offset
      - search, then 0.75 us, extracted comparator
      - 90
-     - 3 s (6 s)
-     - 5.0 min
+     - 3 s (4 s)
+     - 4.1 min
    * - divider, divider
      - 4.5 us, extracted divider
      - 3
-     - 9 s (10 s)
-     - 0.5 min
+     - 8 s (8 s)
+     - 0.4 min
 
-On the same clone, ``make regulation`` (tt, nominal devices, both loads)
-exited 0 after 3.3 minutes.
+The aim of 40 minutes is met, with 8.5 minutes to spare; the aim of 200
+CPU minutes is not. The next cuts are those of the previous release: a
+clock generator and booster with fewer devices, which changes the timing
+that the crossings check.
 
-The options of the simulator are used up: the step limit, the truncation
-tolerance and device bypass are each where a looser value changes a
-figure. The remaining 73 CPU minutes lie in the cost of a microsecond of
-whole-circuit record, a third of it in the clock generator's 268 devices
-and most of the rest in the booster's and doublers' 5 V devices. The
-next cut is a clock generator and booster with fewer devices (the four
-stage-1 drivers hold 104, the four lifts 104), which changes the timing
-that the crossings check and is not made in this release.
+5. Review of the drawn-core release
+===================================
+
+The release that met every binding row on transistors with the comparator
+and divider drawn was read as a designer would, and five whole-rail records
+were run at review (schematic pump, extracted comparator and divider). The
+table keeps each finding with its status at this release, in which the model,
+the planted faults and the datasheet were built and no circuit changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, status
+   * - E1
+     - The junction rows are missed because the stage-2 latch rails
+       invert: V1 exceeds VOUT by up to 1.85 V until about 1.4 us after
+       enable at tt with 10 uA, and the latch nodes between VLO = V1 and
+       VDRIVE = VOUT sit about 1.2 V above VOUT and 0.85 V below V1.
+     - serious
+     - Rails that never invert: the latch, its drivers and their n-wells on
+       the higher of VOUT and V1, or VOUT held near V1 until the pump lifts
+       it.
+     - Open. Rows junction_forward and junction_forward_restart stay
+       missed and listed, with failure note 4.1's analysis to be revised.
+   * - E2
+     - The restart deck's start states (V1 at 3.5 V with VOUT at 5.4 V,
+       2.6 V with 3.0 V) are not states that the rail reaches: a pause
+       record shows V1 falling with VOUT.
+     - moderate
+     - Start states from pause records of the rail, clock running and
+       stopped, and a pause of a millisecond or more.
+     - Open. The restart rows run from the old presets.
+   * - E3
+     - At slow_cold the decision after a toggle sees only part of its
+       packet, so some toggles come in back-to-back pairs, which double the
+       ripple of that interval.
+     - moderate
+     - A preamplifier that settles before the next strobe, or an earlier
+       transfer end.
+     - Open in the circuit. Confirmed by a record of this release with FB,
+       VREF and the preamplifier outputs saved (slow_cold, 10 uA, 5 us):
+       each pair follows a toggle taken low, with the preamplifier output
+       still on the pump side at the next strobe (failure note 8.1). The
+       model takes the preamplifier's settling from its block bench (4.55 ns
+       to 63 % at slow_cold) and shows the pairs (W8).
+   * - E4
+     - The levelup bench has no row and simulates 24 um transfer PMOS where
+       the top cell has 48 um; no judged record starts a latch wrong.
+     - moderate
+     - Bench from the top cell's stage-2 parameters, a rail pair with VOUT
+       below V1, rows on missed flips and static current.
+     - Open. The bench runs in CI with no row.
+   * - E5
+     - The whole-rail decks decide near the trip point with trtol = 15 and
+       device bypass.
+     - checked, not confirmed
+     - None needed.
+     - Regulation at slow_cold with 10 uA at reltol = 1e-4, the default
+       truncation tolerance and no bypass, run at review: 5.4986 V, 18.2 mV
+       and one pair, against 5.5001 V, 17.9 mV and two pairs in CI.
+
+6. Review of the third-stage plan
+=================================
+
+The plan for a third doubler stage (later work) was reviewed by reading and
+hand calculation; nothing was simulated. No part of the third stage is built
+in this release, so each finding waits for that stage's first work, with the
+run named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 45
+
+   * - Id
+     - Failing case
+     - Severity
+     - Run at the first work of the third stage
+   * - T1
+     - The cascade acts as Cp3 = 0.40 pF (Rout about 70 kOhm at slow_cold)
+       and multiplies the charge drawn per toggle, so a 20 us start-up at
+       slow_cold needs about 11 V open loop against 9.4 to 10.2 V after
+       losses.
+     - serious
+     - Pump open loop at slow_cold with both boosters and the stage-3
+       level-up, no load and 8 uA.
+   * - T2
+     - The reused level-up's clamp PMOS sees about 5.3 to 5.8 V across its
+       gate at DC.
+     - serious
+     - Stage-3 doubler alone at slow_cold, both latch states.
+   * - T3
+     - Every gate that swings 0..V2 sees 5.4 to 6.0 V.
+     - serious
+     - Regulation at fast_hot with 5 uA, V2's peak and the largest gate and
+       body bias in booster 2 and stage 3.
+   * - T4
+     - MIM plates would carry more than their rated voltage (the rating to
+       be confirmed from the kit's documentation).
+     - serious
+     - MIM voltage maxima in the regulation and start-up records.
+   * - T5
+     - Booster 2 driven from booster 1 puts the stage-3 transfer end past
+       the strobe at slow_cold.
+     - moderate
+     - Stage-3 doubler bench at slow_cold through both boosters.
+

@@ -409,6 +409,16 @@ Analysis
    would show. A latch held at DC down to about 1 V of span is the next
    step, so the rows are not claimed out of reach.
 
+   The review of the drawn-core release ran that record (tt, 10 uA, the
+   four stage-2 latch nodes with V1 and VOUT, design review record,
+   section 5, E1). V1 lies above VOUT by up to 1.85 V until about 1.4 us
+   after enable, so the latch, between VLO = V1 and VDRIVE = VOUT, has no
+   node that lies inside both rails, and the nodes sat 1.16 to 1.23 V
+   above VOUT and 0.84 to 0.88 V below V1. The kick is therefore not the
+   cause of the figure, and no change to it can remove it; rails that never
+   invert are the next step. This release made no circuit change, so the
+   rows stay missed and listed, and are not claimed out of reach.
+
 4.2 Reverse charge at slow_cold
 -------------------------------
 
@@ -753,6 +763,49 @@ Fix
    of samples 1 to 3 at slow_cold with 10 uA (schematic pump, extracted
    comparator and divider): no toggle without a
    request, one late decision in samples 2 and 3 each.
+
+6.6 A stopped pump read as a record without figures
+---------------------------------------------------
+
+Seen
+   A copy of the rail with the planted clock-generator fault (the toggle
+   enabled by the inverted PUMP), regulation at tt with 10 uA: the pump
+   never toggled from the 5.3 V start, the post script stopped on its
+   check of two toggles, and function_tt read not measured. The fault
+   check counted that as a crash, not a catch.
+
+Cause
+   The regulation record guarded against a pump that never ran by
+   stopping with an error, which leaves no value for any row.
+
+Fix
+   The record prints its output figures whatever the toggles, and a row of
+   the project's own, regulation_toggles, holds every record to two
+   toggles in its window. A stopped pump now fails that row and, once the
+   output has left its band, function_tt, both by value; the figures that
+   need whole toggle intervals are left out and their rows read not
+   measured. The same copy then read a mean of 5.073 V and missed
+   function_tt.
+
+6.7 The weak pump of the stage-2 fault refused by the packet shape
+-------------------------------------------------------------------
+
+Seen
+   In the first CI run of the model, the planted stage-2 capacitor fault
+   was not caught: the blocks bench stopped at slow_cold with "the current
+   after the dip delivers no net charge", so pump_rout had no value.
+
+Cause
+   A guard added to the packet-shape measurement for its swapped-sign test
+   refused a forward part without net charge. With capacitors ten times
+   too small the pump's line lies at 5.0 V, below both held levels, so
+   the current after the dip is net negative, although the pump is
+   measured correctly.
+
+Fix
+   The guard is gone, and the swapped-sign test checks that the shape's
+   figures no longer match. The patched copy reads 36.3 kOhm, and the
+   next CI run caught the fault.
 
 7. Simulation
 =============

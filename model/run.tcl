@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# run.tcl  pump and model command benches of the sign-off
+# run.tcl  blocks and model command benches of the sign-off
 #------------------------------------------------------------------------------
 # tclsh model/run.tcl blocks  the model's parameters from its block benches
 # tclsh model/run.tcl model   model against the transistor reference record

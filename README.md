@@ -28,7 +28,7 @@ The circuit is hand-written SPICE on the SKY130 PDK under `$PDK_ROOT`, one block
 
 ## 2. Results
 
-The table lists the figures of this release against the specification. Each comes from the CI run of this release (`.ci/run` on a clean clone of 4d444a9 with an empty HOME, 2026-12-21, 37 minutes, verdicts SIGNOFF PASS for the comparator and the divider and SIGNOFF OPEN for the rail). Whole-rail figures simulate the clock generator, booster and doubler stages as schematics and the comparator and divider as extracted layouts (capacitance only); the comparator and divider rows of their own configurations are on the extracted layout alone. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, resistors high, MIM low) and fast_hot (ff, 1.9 V, 85 C, resistors low, MIM high). Ranges cover both loads and the 8 mismatch samples where the row has them. At 10 uA a mismatch sample is measured over a 1 us window and the nominal record over 2 us; without load a mismatch sample is measured over 3 us and the nominal record over 4 us.
+The table lists the figures of this release against the specification. Each comes from the CI run of this release (`.ci/run` on a clean clone of da6af6f with an empty HOME, 2026-12-21, 31.5 minutes on eight cores and 221 CPU minutes, verdicts SIGNOFF PASS for the comparator and the divider and SIGNOFF OPEN for the rail). Whole-rail figures simulate the clock generator, booster and doubler stages as schematics and the comparator and divider as extracted layouts (capacitance only); the comparator and divider rows of their own configurations are on the extracted layout alone; model figures come from the real-number model with the parameters of its block benches at the same corner. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, resistors high, MIM low) and fast_hot (ff, 1.9 V, 85 C, resistors low, MIM high). Ranges cover both loads and the 8 mismatch samples where the row has them. At 10 uA a mismatch sample is measured over a 1 us window and the nominal record over 2 us; without load a mismatch sample is measured over 3 us and the nominal record over 4 us.
 
 | Figure | Specification | tt | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -36,6 +36,7 @@ The table lists the figures of this release against the specification. Each come
 | Output, 0 and 10 uA, nominal and 8 mismatch samples (V) | 5.335 to 5.665 | 5.494 to 5.527 | 5.489 to 5.523 | 5.500 to 5.532 | regulation | met |
 | Ripple, 10 uA, nominal (mV peak to peak) | 80 or less | 23.9 | 17.9 | 32.2 | regulation | met, extracted comparator and divider |
 | Ripple, 10 uA, 8 samples (mV) | | 22.9 to 23.9 | 14.4 to 18.5 | 32.0 to 34.6 | regulation | printed |
+| Toggles in the window, every regulation record | 2 or more (own row) | 3 to 13 | 6 to 26 | 2 to 8 | regulation | met |
 | Toggles without a pump request at their capture edge, every regulation record | none | 0 | 0 | 0 | regulation | met (the record fails otherwise) |
 | Toggles on a decision later than the capture edge, all 18 records | | 0 | 2 (samples 2 and 3 at 10 uA) | 0 | regulation | printed |
 | Comparator offset sigma, 30 samples (mV) | 4 or less | 2.34 | 2.28 | 2.31 | offset | met, extracted comparator |
@@ -58,11 +59,19 @@ The table lists the figures of this release against the specification. Each come
 | Switch junction forward bias, restart from 3.0 and 5.4 V (V) | 0.4 or less (own row) | 0.84, 0.61 | 0.89, 0.51 | 0.85, 0.63 | restart | missed, listed |
 | Gate stress through a restart, from 3.0 and 5.4 V (V) | 5.5 or less | 4.33, 3.77 | 4.21, 3.80 | 4.44, 3.82 | restart | printed |
 | FB error against 2/11 of TOP after a start-up staircase (%) | 0.5 or less (own row) | 0.087 | 0.092 | 0.071 | divider | met, extracted divider |
-| Model against transistors, mean and ripple | 1 % and 25 % | | | | model | not built |
+| Pump output resistance, toggling at every decision (kOhm) | 33 or less at slow_cold (own row) | 10.6 | 11.6 | 9.6 | blocks, model | met (row at slow_cold) |
+| Pump open-loop level of the line through 5.3 and 5.7 V (V) | | 6.32 | 5.93 | 6.69 | model, blocks | printed |
+| Model mean error against the transistor record, 10 uA (%) | 1 or less | 0.035 | 0.058 | | model | met |
+| Model ripple error against the transistor record, 10 uA (%) | 25 or less | 3.9 | 2.3 | | model | met |
+| Ripple from 1 to 5 us, transistors and model (mV) | | 23.9, 24.8 | 18.1, 18.5 | | model | printed |
+| Back-to-back toggles from 1 to 5 us, transistors and model | | 0, 0 | 3, 5 | | model | printed |
+| Model start-up, EN to 2 % band, 10 uA (us) | 10 or less (own row) | 2.22 | 3.17 | | model | met |
 
-The drawn cells have these areas, from the same run: comparator 2,989 um² and divider 36,840 um². The planted comparator fault (one gate of the input quad wired to INN) is caught by LVS.
+The model rows run at tt and slow_cold, which the agreement rows name, and the pump's output resistance is a row at slow_cold alone; the pump figures at fast_hot come from the blocks bench that `make model-records` runs (run of 2026-12-21). The long records of the model, 1.1 ms of load steps and of bursts at each corner, stay within 5.335 to 5.665 V at every corner (`doc/model_records.md`).
 
-Rows not met stand in `signoff/pending` with their reasons, and CI prints that list. The junction rows are missed at the stage-2 level-up latch nodes, which the gate-phase kick drives past their rails while VOUT - V1 is still small, early in a start-up and after a long pause. `doc/failures.rst` records four attempts on them. At the crossings of the specification's ranges (`make crossings`, outside CI, on the same circuits) every row is met, and the stage-2 transfer ends at most 24.5 ns after its CLK edge.
+The drawn cells have these areas, from the same run: comparator 2,989 um² and divider 36,840 um². The planted faults are each caught in the same run: the comparator's input quad with one gate wired to INN by LVS; the divider tapped one unit low (the rail pumps open loop to 6.02 V) and the clock generator's toggle enabled by the inverted PUMP (the pump stops and the output falls to a mean of 5.07 V) by function_tt; and the stage-2 flying capacitors ten times too small by the pump's output resistance, 36.3 kOhm at slow_cold.
+
+Rows not met stand in `signoff/pending` with their reasons, and CI prints that list. The junction rows are missed at the stage-2 level-up latch nodes: early in a start-up and after a long pause V1 lies above VOUT, so the latch and its drivers, between VLO = V1 and VDRIVE = VOUT, run on inverted rails. `doc/failures.rst` records four attempts on the kick, and the review of this release (design review record, section 5) names the rails as the cause. At the crossings of the specification's ranges (`make crossings`, outside CI, on the same circuits) every row is met, and the stage-2 transfer ends at most 24.5 ns after its CLK edge.
 
 ## 3. Ports
 

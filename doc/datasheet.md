@@ -72,32 +72,32 @@ The three corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, resistors h
 
 ## 4. Electrical characteristics
 
-The table gives the figures of the CI run of this release (`.ci/run` on a clean clone of 4d444a9 with an empty HOME, 2026-12-21), named "CI 4d444a9" below. Min and max are taken over the three corners and, where the condition says so, over the mismatch samples. Typ is the figure at tt, with nominal devices and 10 uA where the bench has a load. In the netlist column "rail" means the clock generator, booster and doublers as schematics with the comparator and divider as extracted layouts (capacitance only), and "extracted" means the extracted layout alone.
+The table gives the figures of the CI run of this release (`.ci/run` on a clean clone of da6af6f with an empty HOME, 2026-12-21), named "CI da6af6f" below. Min and max are taken over the three corners and, where the condition says so, over the mismatch samples. Typ is the figure at tt, with nominal devices and 10 uA where the bench has a load. In the netlist column "rail" means the clock generator, booster and doublers as schematics with the comparator and divider as extracted layouts (capacitance only), and "extracted" means the extracted layout alone.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Specification | Bench | Run | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| Output voltage | 10 uA, nominal devices | 5.501 | 5.505 | 5.511 | V | 5.335 to 5.665 | regulation | CI 4d444a9 | rail |
-| Output voltage | 0 and 10 uA, nominal and 8 mismatch samples | 5.489 | 5.505 | 5.532 | V | 5.335 to 5.665 | regulation | CI 4d444a9 | rail |
-| Output ripple, peak to peak | 10 uA, nominal devices | 17.9 | 23.9 | 32.2 | mV | 80 or less | regulation | CI 4d444a9 | rail |
-| Output ripple, peak to peak | 10 uA, 8 mismatch samples | 14.4 | 23.9 | 34.6 | mV | | regulation | CI 4d444a9 | rail |
-| Output step per toggle | 10 uA, nominal devices | 7.2 | 17.0 | 27.8 | mV | | regulation | CI 4d444a9 | rail |
-| V1 in regulation | 10 uA, nominal devices | 3.01 | 3.11 | 3.21 | V | | regulation | CI 4d444a9 | rail |
-| Lowest output through a load step | 0 to 10 uA and back | 5.490 | 5.490 | 5.491 | V | 5.335 or more | loadstep | CI 4d444a9 | rail |
-| Highest output through a load step | 0 to 10 uA and back | 5.509 | 5.516 | 5.527 | V | 5.665 or less | loadstep | CI 4d444a9 | rail |
-| Start-up time, EN to 2 % of final | 10 uA, 100 pF, from 0 V | 2.00 | 2.70 | 4.00 | us | 10 or less | startup | CI 4d444a9 | rail |
-| Comparator offset sigma | 30 mismatch samples a corner, 1.0 V common mode | 2.28 | 2.34 | 2.34 | mV | 4 or less | offset | CI 4d444a9 | extracted |
-| Comparator decision delay at the trip point | worst of 30 samples | 1.88 | 2.80 | 6.55 | ns | | offset | CI 4d444a9 | extracted |
-| FB error against 2/11 of TOP | divider bench, after a start-up staircase | 0.071 | 0.087 | 0.092 | % | 0.5 or less | divider | CI 4d444a9 | extracted |
-| Reverse charge per toggle, stage 2 | 10 uA | 0.98 | 1.71 | 3.80 | % of the packet | 5 or less | doubler | CI 4d444a9 | schematic |
-| Stage-2 transfer end after its CLK edge | 10 uA | 20.7 | 20.7 | 22.6 | ns | before the next strobe at 25 | doubler | CI 4d444a9 | schematic |
-| Toggles without a pump request | every regulation record | 0 | 0 | 0 | | none | regulation | CI 4d444a9 | rail |
-| Toggles on a decision after the capture edge | all 18 regulation records a corner | 0 | 0 | 2 | | | regulation | CI 4d444a9 | rail |
+| Output voltage | 10 uA, nominal devices | 5.501 | 5.505 | 5.511 | V | 5.335 to 5.665 | regulation | CI da6af6f | rail |
+| Output voltage | 0 and 10 uA, nominal and 8 mismatch samples | 5.489 | 5.505 | 5.532 | V | 5.335 to 5.665 | regulation | CI da6af6f | rail |
+| Output ripple, peak to peak | 10 uA, nominal devices | 17.9 | 23.9 | 32.2 | mV | 80 or less | regulation | CI da6af6f | rail |
+| Output ripple, peak to peak | 10 uA, 8 mismatch samples | 14.4 | 23.9 | 34.6 | mV | | regulation | CI da6af6f | rail |
+| Output step per toggle | 10 uA, nominal devices | 7.2 | 17.0 | 27.8 | mV | | regulation | CI da6af6f | rail |
+| V1 in regulation | 10 uA, nominal devices | 3.01 | 3.11 | 3.21 | V | | regulation | CI da6af6f | rail |
+| Lowest output through a load step | 0 to 10 uA and back | 5.490 | 5.490 | 5.491 | V | 5.335 or more | loadstep | CI da6af6f | rail |
+| Highest output through a load step | 0 to 10 uA and back | 5.509 | 5.516 | 5.527 | V | 5.665 or less | loadstep | CI da6af6f | rail |
+| Start-up time, EN to 2 % of final | 10 uA, 100 pF, from 0 V | 2.00 | 2.70 | 4.00 | us | 10 or less | startup | CI da6af6f | rail |
+| Comparator offset sigma | 30 mismatch samples a corner, 1.0 V common mode | 2.28 | 2.34 | 2.34 | mV | 4 or less | offset | CI da6af6f | extracted |
+| Comparator decision delay at the trip point | worst of 30 samples | 1.88 | 2.80 | 6.55 | ns | | offset | CI da6af6f | extracted |
+| FB error against 2/11 of TOP | divider bench, after a start-up staircase | 0.071 | 0.087 | 0.092 | % | 0.5 or less | divider | CI da6af6f | extracted |
+| Reverse charge per toggle, stage 2 | 10 uA | 0.98 | 1.71 | 3.80 | % of the packet | 5 or less | doubler | CI da6af6f | schematic |
+| Stage-2 transfer end after its CLK edge | 10 uA | 20.7 | 20.7 | 22.6 | ns | before the next strobe at 25 | doubler | CI da6af6f | schematic |
+| Toggles without a pump request | every regulation record | 0 | 0 | 0 | | none | regulation | CI da6af6f | rail |
+| Toggles on a decision after the capture edge | all 18 regulation records a corner | 0 | 0 | 2 | | | regulation | CI da6af6f | rail |
 
 A mismatch sample is measured over a 1 us window at 10 uA and over 3 us without load, and a nominal record over 2 us and 4 us. The two late decisions are mismatch samples 2 and 3 at slow_cold with 10 uA, in which FB sat within a fraction of a millivolt of VREF and the phase took the previous decision. Each can add one packet, and every row is still met in those records.
 
 ## 5. Typical characteristics
 
-The plots below were drawn by `make datasheet`, which runs each bench through `signoff sim` as the sign-off would and draws every plot with `doc/plots/datasheet.tcl` (one procedure a plot, named in each caption) through gnuplot. They were made on a clean clone of commit 0c2c731 with an empty HOME (22.5 minutes, 45.5 CPU minutes), whose cells and decks are those of 4d444a9. Every whole-rail record uses the rail netlist of section 4 and nominal devices. The figures in the plots' keys agree with those of the run CI 4d444a9 to the digits shown.
+The plots below were drawn by `make datasheet`, which runs each bench through `signoff sim` as the sign-off would and draws every plot with `doc/plots/datasheet.tcl` (one procedure a plot, named in each caption) through gnuplot. Figures 1 to 5 were made on a clean clone of commit 0c2c731 with an empty HOME (22.5 minutes, 45.5 CPU minutes), whose cells are those of da6af6f, and Figures 8 to 10 in section 10 by the same script from the model bench and `make model-records` on 2026-12-21. Every whole-rail record uses the rail netlist of section 4 and nominal devices. The figures in the plots' keys agree with those of the run CI da6af6f to the digits shown.
 
 ![Start-up from EN at three corners](plots/startup.png)
 
@@ -121,7 +121,7 @@ Figure 5. Input-referred offset of the extracted comparator, 30 mismatch samples
 
 ## 6. Start-up and device stress
 
-The table gives the figures of a start-up from 0 V, the worst of 0 and 10 uA, and of an enable restart at 10 uA after a long pause (VOUT at 3.0 V) and a short one (5.4 V). Each stress figure is the worst over every 5 V device. All figures come from the run CI 4d444a9 on the rail netlist.
+The table gives the figures of a start-up from 0 V, the worst of 0 and 10 uA, and of an enable restart at 10 uA after a long pause (VOUT at 3.0 V) and a short one (5.4 V). Each stress figure is the worst over every 5 V device. All figures come from the run CI da6af6f on the rail netlist.
 
 | Figure | tt | slow_cold | fast_hot | Unit | Specification | Bench | Status |
 |---|---|---|---|---|---|---|---|
@@ -134,7 +134,7 @@ The table gives the figures of a start-up from 0 V, the worst of 0 and 10 uA, an
 | Switch junction forward bias, start-up | 1.23 | 1.25 | 1.16 | V | 0.4 or less | startup | missed |
 | Switch junction forward bias, restart from 3.0 and 5.4 V | 0.84, 0.61 | 0.89, 0.51 | 0.85, 0.63 | V | 0.4 or less | restart | missed |
 
-The junction rows are missed at the stage-2 level-up latch nodes, which the gate-phase kick drives past their rails while VOUT - V1 is still small, early in a start-up and after a long pause. The design failures record (section 4.1) gives the four attempts on these rows and the step that comes next.
+The junction rows are missed at the stage-2 level-up latch nodes. Early in a start-up, and after a long pause, V1 lies above VOUT, so the latch and its drivers, which run between VLO = V1 and VDRIVE = VOUT, have inverted rails and their nodes forward-bias the drains in the VOUT n-well and the V1 p-well. The design failures record (section 4.1) gives four attempts on the latch's kick, and the design review record (section 5, E1) names the inverted rails as the cause, to be mended in the next release.
 
 ## 7. Crossings
 
@@ -155,7 +155,7 @@ Every row was met. The whole rail has not been run at the crossings.
 
 ## 8. Supply current and efficiency
 
-The table gives the current from VDD of the whole rail with nominal devices, averaged over whole toggle intervals of the regulation record, from the run CI 4d444a9 on the rail netlist. Efficiency is the output power at 10 uA over the power taken from VDD.
+The table gives the current from VDD of the whole rail with nominal devices, averaged over whole toggle intervals of the regulation record, from the run CI da6af6f on the rail netlist. Efficiency is the output power at 10 uA over the power taken from VDD.
 
 | Figure | tt | slow_cold | fast_hot | Unit | Specification | Bench | Status |
 |---|---|---|---|---|---|---|---|
@@ -167,7 +167,7 @@ The overhead lies mainly in the clock generator's strobe and in the booster's sw
 
 ## 9. Area
 
-The comparator and divider are drawn, and their areas are the figures comparator.area_um2 and divider.area_um2 that signoff's LVS check reported in the run CI 4d444a9. The other blocks are not drawn. Their areas are estimates from the cell netlists, printed by `tclsh doc/area.tcl comparator=2989 divider=36840` from the netlists of this release. The script sums the device area of every instance below the top cell (gate, source and drain of each MOSFET, the body of each poly resistor, the plate of each MIM) and divides it by a fill factor of 0.30. The drawn divider covers 0.36 of its box with devices and the drawn comparator 0.14. The value 0.30 is taken near the divider's figure, because MIM plates, which pack more densely than small transistors, make up four fifths of the undrawn device area. The estimate places no MIM over active devices.
+The comparator and divider are drawn, and their areas are the figures comparator.area_um2 and divider.area_um2 that signoff's LVS check reported in the run CI da6af6f. The other blocks are not drawn. Their areas are estimates from the cell netlists, printed by `tclsh doc/area.tcl comparator=2989 divider=36840` from the netlists of this release. The script sums the device area of every instance below the top cell (gate, source and drain of each MOSFET, the body of each poly resistor, the plate of each MIM) and divides it by a fill factor of 0.30. The drawn divider covers 0.36 of its box with devices and the drawn comparator 0.14. The value 0.30 is taken near the divider's figure, because MIM plates, which pack more densely than small transistors, make up four fifths of the undrawn device area. The estimate places no MIM over active devices.
 
 | Block | Device area (um²) | Drawn (um²) | Fill | Area (um²) | Source |
 |---|---|---|---|---|---|
@@ -192,11 +192,62 @@ Figure 7. Divider layout, with the interdigitated resistor field of 13 units on 
 
 ## 10. Real-number model
 
-The specification asks for a real-number SystemVerilog model of the rail. It takes its open-loop voltage, output resistance, comparator offset and delay from block benches at the same corner, and runs load-step records too long for the transistor-level benches. The model and its command bench are not built in this release, so the model's agreement figures with the transistors (mean output within 1 % and ripple within 25 % at tt and slow_cold) are not in this draft. Its plot against the transistor records will be added to section 5.
+The real-number model `model/tobdoublerail.sv` runs records too long for the transistor benches. It models the pump as an open-loop level Voc behind a pump capacitance Cp (Rout = 1/(2 f Cp)), delivering Cp (Voc - VOUT) per toggle into the load capacitance, after a dip that the level-up stages draw from VOUT ahead of the transfer. The divider is its ratio, and the comparator decides at each strobe on a first-order lag of FB - VREF against its offset, with the preamplifier's settling as the lag. The clock generator samples EN and toggles the phase on PUMP at its capture edge, as the cell does. The lag and the packet timing matter at slow_cold, where the packet lands 18 to 23 ns after its edge and the decision after a toggle taken low sees only part of it, so that some toggles come in back-to-back pairs.
+
+Every parameter comes from block benches run at the same corner through the sign-off's netlists (schematic pump, extracted comparator and divider), listed in the README's model section. The table gives them from the run CI da6af6f.
+
+| Parameter | tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|
+| Open-loop level Voc | 6.323 | 5.928 | 6.692 | V |
+| Pump capacitance Cp | 2.364 | 2.149 | 2.610 | pF |
+| Output resistance Rout | 10.58 | 11.64 | 9.58 | kOhm |
+| Dip ahead of the transfer | 0.419 | 0.387 | 0.447 | pC |
+| Transfer time constant | 1.84 | 1.50 | 2.16 | ns |
+| Preamplifier settling, 63 % | 4.20 | 4.55 | 3.82 | ns |
+| Comparator offset, nominal devices | -0.40 | -0.60 | -0.59 | mV |
+| Decision delay at the trip point | 2.05 | 3.96 | 1.57 | ns |
+
+Voc and Rout describe a straight line through the pump's charge per toggle at 5.3 and 5.7 V, so they hold near regulation. The row pump_rout holds Rout at slow_cold to 33 kOhm, the budget that keeps start-up within 7 us there.
+
+The table below compares the model with the transistor record of the same start (the regulation deck at 10 uA from 5.3 V, run to 5 us) over the window from 1 to 5 us, from the run CI da6af6f.
+
+| Figure | tt, transistors | tt, model | slow_cold, transistors | slow_cold, model | Specification |
+|---|---|---|---|---|---|
+| Mean output (V) | 5.5052 | 5.5033 | 5.5005 | 5.4974 | |
+| Mean error (%) | | 0.035 | | 0.058 | 1 or less |
+| Ripple, peak to peak (mV) | 23.9 | 24.8 | 18.1 | 18.5 | |
+| Ripple error (%) | | 3.9 | | 2.3 | 25 or less |
+| Back-to-back toggles in the window | 0 | 0 | 3 | 5 | |
+| Start-up, EN to the 2 % band (us) | 2.70 | 2.22 | 4.00 | 3.17 | 10 or less |
+
+The transistor start-up figures are those of the start-up bench in section 4. The model's start-up uses the pump's line from 0 V, where the real pump also has to lift V1, so it reads 0.5 to 0.8 us short.
+
+![Model against transistors](plots/model.png)
+
+Figure 8. Output of the transistor record and of the model from the same start, 2 to 3 us, at tt and slow_cold with 10 uA. Drawn by `plot_model` from the model bench's records.
+
+The long records run the model for 1.1 ms from 0 V with EN at 1 us, a load that steps between 0 and 10 uA, and bursts of 10 uA for 2 us every 20 us. `make model-records` writes their figures to `doc/model_records.md` with the date of its run (2026-12-21 for this release), and every record at every corner stayed within 5.335 to 5.665 V. The table gives the extremes from 100 us on.
+
+| Record | Corner | Lowest (V) | Highest (V) | Peak to peak (mV) |
+|---|---|---|---|---|
+| load step | tt | 5.4885 | 5.5162 | 27.7 |
+| load step | slow_cold | 5.4874 | 5.5059 | 18.5 |
+| load step | fast_hot | 5.4872 | 5.5264 | 39.1 |
+| bursts | tt | 5.4885 | 5.5162 | 27.7 |
+| bursts | slow_cold | 5.4874 | 5.5084 | 21.0 |
+| bursts | fast_hot | 5.4872 | 5.5264 | 39.1 |
+
+![Model load-step record](plots/model_loadstep.png)
+
+Figure 9. Lowest and highest model output in each microsecond of the load-step record at the three corners, with 10 uA from 200 to 500 us, 700 to 900 us and 1000 to 1001 us. Drawn by `plot_records` from the records of `make model-records`.
+
+![Model burst record](plots/model_burst.png)
+
+Figure 10. The same for 100 us of the burst record, bursts of 10 uA for 2 us every 20 us. Drawn by `plot_records`.
 
 ## 11. Application notes
 
-**Load capacitor.** VOUT must carry the external 100 pF. Each toggle moves one packet of about Cp (Voc - VOUT) onto it, with Cp = 2.0 pF, so the step per toggle and the ripple scale with the inverse of the load capacitance, and a larger capacitor lengthens start-up roughly in proportion. Every figure above was simulated with 100 pF, and no other value has been run.
+**Load capacitor.** VOUT must carry the external 100 pF. Each toggle moves one packet of about Cp (Voc - VOUT) onto it, with Cp of 2.1 to 2.6 pF (section 10), so the step per toggle and the ripple scale with the inverse of the load capacitance, and a larger capacitor lengthens start-up roughly in proportion. Every figure above was simulated with 100 pF, and no other value has been run.
 
 **Reference.** VREF drives a gate of the comparator's input pair directly, and each strobe kicks some charge back onto it through the preamplifier. The benches drive VREF through 10 kOhm with 1 pF at the pin, and the offset and output figures include that kickback. A source with a higher impedance or no capacitance at the pin will move the trip point, and has not been simulated. An error of the reference appears 5.5 times larger at VOUT.
 
@@ -212,11 +263,7 @@ The items below are open in this release and stand in the project's pending list
 
 | Item | State |
 |---|---|
-| Switch junction forward bias at start-up and restart | missed (section 6) |
-| Real-number model, mean and ripple agreement | not built (section 10) |
+| Switch junction forward bias at start-up and restart | missed (section 6); the stage-2 latch rails invert while V1 lies above VOUT |
 | Efficiency at 10 uA, stretch row | missed (section 8) |
-| Planted fault, stage-2 flying capacitor ten times too small | not built |
-| Planted fault, divider tapped one unit off | not built |
-| Planted fault, clkgen toggle enabled by the inverted PUMP | not built |
 
 The clock generator, booster and doublers have no layout. Their figures rest on schematics with estimated wire and bottom-plate loads, and their area in section 9 is an estimate. Noise has not been analysed, because ngspice's devices are silent in transient and it has no periodic noise analysis. The stage-1 NMOS switches have less overdrive at slow_cold in regulation than the 1 V aim of the design review record (section 1, R4), though every regulation row is met there. A third doubler stage for a higher pulser rail is later work.
