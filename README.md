@@ -7,21 +7,24 @@ The circuit is hand-written SPICE on the SKY130 PDK under `$PDK_ROOT`, one block
 ## 1. Block diagram
 
 ```
- CLK ──┐  EN ──┐                                         VREF (1.000 V)
-       v       v                                           │
-   ┌──────────────┐   STROBE (each CLK edge)   ┌────────────┐ INN
-   │    clkgen    │───────────────────────────>│ comparator │<─┘
-   │ toggle, four │<───────────────────────────│ preamp + SA│<── FB ────┐
-   │  phases      │          PUMP              └────────────┘           │
-   └┬──────────┬──┘                                              ┌─────┴────┐
-    │CKA1/CKB1 │PA/PB, GA/GB (0..VDD)                            │ divider  │ 9:2
-    │GA1/GB1   v                                                 └─────┬────┘
-    │     ┌─────────┐  CKA2/CKB2, GA2/GB2 (0..V1)  ┌──────────┐        │
-    │     │ booster │─────────────────────────────>│ doubler  │  VOUT  │
-    v     │ (on V1) │                              │ stage 2  │────────┴──> VOUT
- ┌──────────┐└───^────┘                              └────^─────┘   100 pF, 0..10 uA
- │ doubler  │    │                                      │
- │ stage 1  │────┴──────────── V1 (about 3.1 V) ────────┘
+ CLK ──┐   EN ──┐                                        VREF (1.000 V)
+       v        v                                          │ INN
+   ┌───────────────┐     STROBE, each CLK edge     ┌────────────┐
+   │    clkgen     │──────────────────────────────>│ comparator │
+   │ toggle, four  │<──────────────────────────────│ preamp, SA │<── FB ──┐
+   │ phases        │             PUMP              └────────────┘         │
+   └──┬─────────┬──┘                                                ┌─────┴─────┐
+      │         │ PA/PB, GA/GB (0..VDD)                             │  divider  │ 2/11
+      │         v                                                   └─────┬─────┘
+      │    ┌─────────┐   CKA2/CKB2, GA2/GB2 (0..V1)   ┌──────────┐        │
+      │    │ booster │───────────────────────────────>│ doubler  │  VOUT  │
+      │    │  on V1  │                                │ stage 2  │────────┴──> VOUT
+      │    └────^────┘                                └────^─────┘   100 pF, 0..10 uA
+      │ CKA1/CKB1, GA1/GB1                                 │
+      v         │                                          │
+ ┌──────────┐   │                                          │
+ │ doubler  │───┴──────────── V1, about 3.1 V ─────────────┘
+ │ stage 1  │
  └────^─────┘
       VDD
 ```
