@@ -66,8 +66,8 @@ gives each finding's status at this release.
        NMOS gates are coupled from the opposite flying node and restored to
        VNH by cross-coupled restorers, so the off gate sits exactly at VNH
        and the on gate at VNH plus 93 % of the swing.
-     - regulation prints the least |Vgs| of each conducting switch against
-       a threshold reference. CI run of da6af6f, 10 uA: stage-1 NMOS |Vgs|
+     - regulation prints the least \|Vgs\| of each conducting switch against
+       a threshold reference. CI run of da6af6f, 10 uA: stage-1 NMOS \|Vgs\|
        1.40, 1.39 and 1.41 V against thresholds of 0.75, 0.86 and 0.62 V at
        tt, slow_cold and fast_hot, so 0.53 V of overdrive at slow_cold. The 1 V
        aim is not met. The coupled swing is V1 - VDD, not VDD, because the
