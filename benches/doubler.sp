@@ -47,7 +47,6 @@ vmin   vinr  vin   0
 *---- booster and stage under test
 xboost pa pb ga gb cka2 ckb2 ga2 gb2 vhi vdd 0  booster
 xstage vin dvout vhi vnh cka2 ckb2 ga2 gb2 vhi ddrive 0  doubler
-+      cside=44.6 cup=5 cupb=3 wn=10 wp=48 wsel=4 cwell=2
 
 *---- NMOS gate level as in the top cell
 xrht   vout  vnh   0  sky130_fd_pr__res_high_po  w=0.35 l=4450

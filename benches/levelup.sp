@@ -27,7 +27,6 @@ rgb    gbs    gb    1k
 
 *---- stage under test, plates held low
 xstage vin vout vlom vnh 0 0 ga gb vphase vdrive 0  doubler
-+      cside=44.6 cup=5 cupb=3 wn=10 wp=24 wsel=4 cwell=2
 
 *---- both latches started in the wrong state
 * GA high asks for lua at VOUT and GB low for lub at VLO. Each latch starts

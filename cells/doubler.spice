@@ -9,7 +9,18 @@
 * A bench must .ic the level-up latches (lua, lub, luab, lubb), the NMOS
 * gates (gna, gnb) and the NMOS p-wells (pwa, pwb) for a defined start.
 .subckt doubler VIN VOUT VLO VNH CKA CKB GA GB VPHASE VDRIVE VSS
-+ cside=89.3 cup=4 cupb=4 wn=20 wp=40 wsel=2 cwell=4 kclamp=1
++ cside=44.6 cup=5 cupb=3 wn=10 wp=48 wsel=4 cwell=2 kclamp=1
+
+*---- stage-2 sizes
+* The defaults are the second stage's, which the top cell and the stage
+* benches take as they stand, so that every stage-2 bench simulates the
+* sizes of the top cell. A quarter of stage 1 in capacitance and half in
+* NMOS width. The 48 um PMOS and the booster's 96 um plate driver end a
+* transfer 22.6 ns after the CLK edge at slow_cold, before the next strobe.
+* The complement latch node carries less load than the kicked one, so it
+* takes the smaller coupling (cupb 3 against cup 5) to keep both kicks
+* inside the latch span while their sum still flips it. A 2 um well
+* coupling holds its switch junctions under 0.3 V in steady state.
 
 *---- flying capacitors
 xca    fa   CKA  sky130_fd_pr__cap_mim_m3_1  w={cside} l={cside}

@@ -19,15 +19,8 @@ xstage1  VDD V1 VSS VNH1 CKA1 CKB1 GA1 GB1 VDD V1 VSS  doubler
 xbooster PA PB GA GB CKA2 CKB2 GA2 GB2 V1 VDD VSS  booster
 
 *---- stage 2, V1 to VOUT
-* A quarter of stage 1 in capacitance and half in NMOS width. The 48 um
-* PMOS and the booster's 96 um plate driver end a transfer 22.6 ns after
-* the CLK edge at slow_cold, before the next strobe. The complement latch
-* node carries less load than the kicked one, so it takes the smaller
-* coupling (cupb 3 against cup 5) to keep both kicks inside the latch
-* span VOUT - V1 while their sum still flips it. A 2 um well coupling
-* holds its switch junctions under 0.3 V in steady state.
+* The doubler's own sizes, which the stage benches share.
 xstage2  V1 VOUT V1 VNH2 CKA2 CKB2 GA2 GB2 V1 VOUT VSS  doubler
-+        cside=44.6 cup=5 cupb=3 wn=10 wp=48 wsel=4 cwell=2
 
 *---- V1 reservoir
 * Holds V1 while the booster lifts a stage-2 plate and the stage-1
