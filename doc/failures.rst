@@ -310,7 +310,7 @@ Cause
    nodes hold a few femtofarads, so even a swing of 1 V moves a few
    femtocoulombs, under ngspice's charge tolerance of 10 fC, and the step
    control does not reject a step in which the flop settles in its other
-   state (7.2, 7.3).
+   state (failure notes 7.2 and 7.3 below).
 
 Fix
    A 20 fF MIM on each of the four flop nodes. The short copy then
@@ -448,11 +448,12 @@ Seen
 
 Cause
    Not traced in that record, which is gone. The event sits about 9 ns
-   after a CLK edge, like the phase-flop flips of 7.1 and 7.2, which a
-   long time step across the capture edge produced in the simulator.
+   after a CLK edge, like the phase-flop flips of failure notes 7.1 and
+   7.2, which a long time step across the capture edge produced in the
+   simulator.
 
 Fix
-   Every whole-circuit deck limits the step to 0.5 ns (7.2). The case is
+   Every whole-circuit deck limits the step to 0.5 ns (failure note 7.2). The case is
    not rerun on its own.
 
 4.4 Start-up overshoot without load
@@ -829,8 +830,8 @@ Cause
 
 Fix
    The sign-off ran KLU without device bypass until the phase flop got
-   heavier nodes (3.3). With them, device bypass came back in the
-   whole-rail decks (7.4).
+   heavier nodes (failure note 3.3). With them, device bypass came back in the
+   whole-rail decks (failure note 7.4).
 
 7.2 Toggles without a pump request in long time steps
 -----------------------------------------------------
@@ -879,7 +880,7 @@ Cause
 Fix
    The regulation measurement now fails any record in which the phase
    moves without a pump request, so a flop that flips cannot pass unseen,
-   and the flop got heavier nodes (3.3). With them the six nominal
+   and the flop got heavier nodes (failure note 3.3). With them the six nominal
    regulation records (three corners, both loads) ran with trtol = 15 and
    no toggle without a request, so the regulation deck uses it. The other
    decks keep the default tolerances, because their stress and junction

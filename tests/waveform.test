@@ -107,17 +107,17 @@ set record [meas::read_record [case comparator_positive.dat]]
 set times  [meas::times $record]
 set strobe [meas::column $record v(strobe)]
 
-test waveform-3.1 {every strobe edge is found once} -body {
+test waveform-3.5 {every strobe edge is found once} -body {
     list [llength [meas::crossings $times $strobe 0.9 rise]] \
          [llength [meas::crossings $times $strobe 0.9 fall]] \
          [llength [meas::crossings $times $strobe 0.9]]
 } -result {80 80 160}
 
-test waveform-3.2 {crossings are interpolated} -body {
+test waveform-3.6 {crossings are interpolated} -body {
     lindex [meas::crossings $times $strobe 0.9 rise] 1
 } -match within -result {25.25e-9 1e-15}
 
-test waveform-3.3 {an unknown direction fails} -body {
+test waveform-3.7 {an unknown direction fails} -body {
     meas::crossings $times $strobe 0.9 up
 } -returnCodes error -result {crossings: direction must be rise, fall or either, not "up"}
 
