@@ -419,6 +419,70 @@ Analysis
    invert are the next step. This release made no circuit change, so the
    rows stay missed and listed, and are not claimed out of reach.
 
+   A start-up record at tt with 10 uA over the first 3 us, with VOUT, V1,
+   the four stage-2 latch nodes, the transfer gates, the flying nodes and
+   every switch well saved (signoff sim of the start-up deck cut to 3 us,
+   schematic pump, extracted comparator and divider, 2026-12-22), shows
+   that rails that never invert are needed but are not enough. The rows
+   are read at three further places.
+
+   - After VOUT passes V1 at 1.4 us the latch span VOUT - V1 stays below
+     the 0.55 V1 kick until about 2.0 us (VOUT 3.9 V, V1 2.65 V), and the
+     latch nodes pass their rails by 0.8 V there. Each node falls by the
+     kick below the rail it was restored to and comes back above the
+     other.
+   - Through the same first 1.4 us the other stage-2 junctions read 0.71 V
+     (restorer drain, xmra), 0.60 and 0.61 V (transfer PMOS drains in their
+     n-wells) and 0.57 V (NMOS drains). With VOUT far below V1 a flying
+     node falls to about VOUT - V1 as its plate falls, is refilled to V1
+     and is lifted to 2 V1 at the next toggle, and its wells lag these
+     edges.
+   - In the first 50 ns after enable, while V1 rises from 1.3 to 2.0 V,
+     the stage-1 restorer source reads 0.64 V, an NMOS drain 0.61 V and a
+     transfer drain 0.59 V.
+
+   Six further attempts were run on the same record and on the doubler
+   bench at slow_cold (reverse charge 3.80 % before them). Each moved the
+   stage-2 latch and driver NMOS bodies from VLO to VSS, which removes
+   every junction below a latch rail, and put the latch and driver PMOS
+   into n-wells of their own. None was taken.
+
+   5. Each side's n-well held at the higher of its transfer well and V1
+      by a 1 um cross-coupled pair (gates on VLO and on the transfer
+      well). From 0.6 us every latch node stayed within 0.4 V of its well,
+      but the well lagged V1's rise at enable and the first plate edges:
+      0.92 V at the transfer well against the new well, 0.67 V at V1 and
+      0.62 V at a latch node. Reverse charge 3.90 %.
+   6. The same pair at 4 um with 12 fF of well capacitance. 0.43 V from
+      0.6 us, but 0.97 V at enable. Reverse charge 3.62 %.
+   7. One n-well for both latches at the higher of the two flying nodes,
+      and the complement coupling halved. The well followed the flying
+      node that had just transferred and fell 0.95 V below VOUT at each
+      crossing of the plates (1.8 to 2.9 us). Reverse charge 3.45 %.
+   8. Attempt 6 at 8 and 4 um with a 40 fF MIM from the well to VLO, so
+      that it follows V1 at enable. The larger well loaded the transfer
+      well's 2 um selectors, and the transfer drain read 0.91 V against
+      the 0.60 V before. Reverse charge 3.17 %.
+   9. The pair fed from a selector of its own on the flying node and VOUT
+      (2 um), 12 um on the feed and a 40 fF MIM from the well to that
+      selector's output. The new selector's drain read 1.09 V. Reverse
+      charge 4.32 %.
+   10. Attempt 6 with the transfer well selectors widened from 2 to 4 um.
+       The start-up figure fell from 1.25 to 0.98 V, at the new pair, but
+       the stage-1 latch (in its own well now) read 0.89 V and the
+       transfer drains 0.62 V. Reverse charge 4.18 %.
+
+   The rows therefore need three things together: latch and driver NMOS
+   bodies on VSS with their PMOS in a well that follows the flying node's
+   high level without loading the transfer well, a start-up in which VOUT
+   does not lag V1 by more than a few hundred millivolts (a bypass from
+   V1 that a replica of the clamp level turns off as VOUT passes V1, which
+   would also charge the output from stage 1 directly), and wells that
+   keep up with the flying nodes while the latch span is below the kick.
+   The rows stay missed and listed. Ten attempts are recorded, but the
+   analysis names changes not yet tried, so they are not claimed out of
+   reach.
+
 4.2 Reverse charge at slow_cold
 -------------------------------
 
