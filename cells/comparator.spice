@@ -13,27 +13,21 @@ xmin1  amp_p     INN       tail      VSS  sky130_fd_pr__nfet_01v8    w=6      l=
 xmin2  amp_p     INN       tail      VSS  sky130_fd_pr__nfet_01v8    w=6      l=0.6    ad=1.74   as=1.74   pd=12.58  ps=12.58
 
 *---- preamplifier loads
-* Loads and tail are identical 16 kOhm units, seven a load and two in the tail,
-* so the gain of about 11 depends on neither sheet nor head resistance.
+* Loads and tail are identical 16 kOhm units, two in series a load and two in
+* parallel in the tail, so the gain of about 9.4 at slow_cold depends on
+* neither sheet nor head resistance. 32 kOhm into about 30 fF of drawn load
+* settles to 63 % in 1 ns, so a decision sees the whole stage-2 packet that
+* ended 1 to 3 ns before its strobe.
 xrln1  VDD       load_n1   VSS            sky130_fd_pr__res_high_po  w=0.69   l=33
-xrln2  load_n1   load_n2   VSS            sky130_fd_pr__res_high_po  w=0.69   l=33
-xrln3  load_n2   load_n3   VSS            sky130_fd_pr__res_high_po  w=0.69   l=33
-xrln4  load_n3   load_n4   VSS            sky130_fd_pr__res_high_po  w=0.69   l=33
-xrln5  load_n4   load_n5   VSS            sky130_fd_pr__res_high_po  w=0.69   l=33
-xrln6  load_n5   load_n6   VSS            sky130_fd_pr__res_high_po  w=0.69   l=33
-xrln7  load_n6   amp_n     VSS            sky130_fd_pr__res_high_po  w=0.69   l=33
+xrln2  load_n1   amp_n     VSS            sky130_fd_pr__res_high_po  w=0.69   l=33
 xrlp1  VDD       load_p1   VSS            sky130_fd_pr__res_high_po  w=0.69   l=33
-xrlp2  load_p1   load_p2   VSS            sky130_fd_pr__res_high_po  w=0.69   l=33
-xrlp3  load_p2   load_p3   VSS            sky130_fd_pr__res_high_po  w=0.69   l=33
-xrlp4  load_p3   load_p4   VSS            sky130_fd_pr__res_high_po  w=0.69   l=33
-xrlp5  load_p4   load_p5   VSS            sky130_fd_pr__res_high_po  w=0.69   l=33
-xrlp6  load_p5   load_p6   VSS            sky130_fd_pr__res_high_po  w=0.69   l=33
-xrlp7  load_p6   amp_p     VSS            sky130_fd_pr__res_high_po  w=0.69   l=33
+xrlp2  load_p1   amp_p     VSS            sky130_fd_pr__res_high_po  w=0.69   l=33
 
 *---- preamplifier tail
-* About 10 uA at tt with 0.3 V across it at slow_cold.
-xrt1   tail      tail_1    VSS            sky130_fd_pr__res_high_po  w=0.69   l=33
-xrt2   tail_1    VSS       VSS            sky130_fd_pr__res_high_po  w=0.69   l=33
+* About 35 uA at tt with 0.25 V across it at slow_cold, for 0.55 V across
+* each load.
+xrt1   tail      VSS       VSS            sky130_fd_pr__res_high_po  w=0.69   l=33
+xrt2   tail      VSS       VSS            sky130_fd_pr__res_high_po  w=0.69   l=33
 
 *---- StrongARM
 * strobe switch

@@ -223,35 +223,24 @@ array set trunk {
 }
 
 #---- load resistor array
-# Slot order D T N P P N N P P N N P P N N P T D keeps both loads on one
-# centroid to a seventh of a pitch. Tail units stand at the ends.
+# Slot order D T N P P N T D puts both loads on one centroid. Each load ends
+# on amp_n or amp_p at the unit nearer its trunk, and both tail units stand
+# at the ends.
 # name   bottom     top
 set slots {
     xrdm1  VSS        VSS
-    xrt1   tail_1     tail
-    xrln1  VDD        load_n1
-    xrlp1  VDD        load_p1
-    xrlp2  load_p2    load_p1
-    xrln2  load_n2    load_n1
-    xrln3  load_n2    load_n3
-    xrlp3  load_p2    load_p3
-    xrlp4  load_p4    load_p3
-    xrln4  load_n4    load_n3
-    xrln5  load_n4    load_n5
-    xrlp5  load_p4    load_p5
-    xrlp6  load_p6    load_p5
-    xrln6  load_n6    load_n5
-    xrln7  load_n6    amp_n
-    xrlp7  load_p6    amp_p
-    xrt2   tail_1     VSS
+    xrt1   VSS        tail
+    xrln2  load_n1    amp_n
+    xrlp1  load_p1    VDD
+    xrlp2  load_p1    amp_p
+    xrln1  load_n1    VDD
+    xrt2   VSS        tail
     xrdm2  VSS        VSS
 }
 
 set y 0
 set y [channel resistor_bottom $y {
-    {VDD load_n2 load_n4 load_n6}
-    {load_p2 load_p4 load_p6}
-    {tail_1}
+    {load_n1} {load_p1}
 }]
 
 set res_length      33
@@ -262,9 +251,7 @@ set res_ring_top    [expr {$res_center + $res_half + $ring_gap + $tap_width / 2}
 set y [expr {$res_ring_top + $tap_width / 2 + $clearance}]
 
 set y [channel resistor_top $y {
-    {load_n1 load_n3 load_n5}
-    {load_p1 load_p3 load_p5}
-    {tail} {amp_n} {amp_p} {VSS}
+    {amp_n amp_p} {VDD} {tail} {VSS}
 }]
 
 #---- input quad
@@ -358,7 +345,7 @@ set y [channel pmos_gates $y {
 # Ends on VSS run straight to the ring on first metal.
 set slot 0
 foreach {name bottom_net top_net} $slots {
-    set x [expr {($slot - 8.5) * $res_pitch}]
+    set x [expr {($slot - 3.5) * $res_pitch}]
     place $name sky130_fd_pr__res_high_po_0p69 $x $res_center l $res_length guard 0
     set pad [expr {$res_half - 0.03}]
     foreach net [list $bottom_net $top_net] side {-1 1} channel {resistor_bottom resistor_top} {
@@ -373,7 +360,7 @@ foreach {name bottom_net top_net} $slots {
     incr slot
 }
 
-set res_edge [expr {8.5 * $res_pitch + 0.345 + $ring_gap + $tap_width / 2}]
+set res_edge [expr {3.5 * $res_pitch + 0.345 + $ring_gap + $tap_width / 2}]
 ring ps [expr {-$res_edge}] $res_ring_bottom $res_edge $res_ring_top
 stub resistor_top VSS 0 $res_ring_top
 
