@@ -37,6 +37,11 @@ foreach time [meas::crossings $times [column v(xdut.pa)] [expr {$vdd / 2}]] {
     }
 }
 puts "toggles = [llength $toggles]"
+
+# Toggles on consecutive decisions, 25 ns apart. A record with fewer than
+# two toggles has no interval and prints 0.
+puts "back_to_back = [meas::back_to_back $toggles $from $to 25e-9]"
+
 set pumped [expr {[llength $toggles] >= 2}]
 if {!$pumped} {
     puts [format "note: %d toggles from %g s to %g s, fewer than the 2 that the\

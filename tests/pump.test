@@ -96,6 +96,11 @@ test pump-3.4 {toggle times that fall back fail} -body {
     meas::back_to_back {10e-9 35e-9 20e-9} 0 1e-6 25e-9
 } -returnCodes error -result {back_to_back: toggle times must increase (35e-9 then 20e-9)}
 
+test pump-3.5 {one toggle or none leaves no interval and counts none} -body {
+    list [meas::back_to_back {35e-9} 0 1e-6 25e-9] [meas::back_to_back {} 0 1e-6 25e-9] \
+         [meas::back_to_back {10e-9 35e-9 2e-6} 50e-9 1e-6 25e-9]
+} -result {0 0 0}
+
 #---- step settling
 
 test pump-4.1 {a falling first-order step reaches 63 % at its time constant} -body {
