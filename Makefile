@@ -19,9 +19,10 @@ regulation: layout
 bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Each block bench once at the crossings of the ranges, outside CI. The
-# crossings simulate every block as a schematic, so nothing is drawn first.
-crossings:
+# Each block bench once at the crossings of the ranges, outside CI, and the
+# whole rail at the slow crossings. The comparator and divider are simulated
+# from their drawn layouts, as in the rail's sign-off.
+crossings: layout
 	signoff run signoff/crossings/crossings.toml
 
 #---- tests

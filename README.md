@@ -112,7 +112,7 @@ make regulation
 make test
 ```
 
-`make layout` draws the comparator and divider into `build/layout/`. `make bench BENCH=startup CORNER=slow_cold` runs any other bench at one corner, `make crossings` runs the block benches once at the crossings of the specification's ranges, `make plots` redraws the layout pictures in `doc/plots/`, `make model-records` runs the model's long records at each corner, `make datasheet` runs the benches behind the datasheet's plots and draws them (outside CI, with gnuplot from Debian, which it installs when missing), and `make signoff` runs the whole sign-off of the rail.
+`make layout` draws the comparator and divider into `build/layout/`. `make bench BENCH=startup CORNER=slow_cold` runs any other bench at one corner, `make crossings` runs the block benches once at the crossings of the specification's ranges and the whole rail at the two slow ones, `make plots` redraws the layout pictures in `doc/plots/`, `make model-records` runs the model's long records at each corner, `make datasheet` runs the benches behind the datasheet's plots and draws them (outside CI, with gnuplot from Debian, which it installs when missing), and `make signoff` runs the whole sign-off of the rail.
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, Netgen, KLayout, Icarus Verilog 13, Tcl and make. `signoff run` on each configuration in `signoff/` judges every row of the specification at every corner, and for the drawn cells also DRC, LVS and extraction. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list.
 
