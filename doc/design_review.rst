@@ -630,14 +630,18 @@ the planted faults and the datasheet were built and no circuit changed.
        packet, so some toggles come in back-to-back pairs, which double the
        ripple of that interval.
      - moderate
-     - A preamplifier that settles before the next strobe, or an earlier
-       transfer end.
-     - Open in the circuit. Confirmed by a record of this release with FB,
-       VREF and the preamplifier outputs saved (slow_cold, 10 uA, 5 us):
-       each pair follows a toggle taken low, with the preamplifier output
-       still on the pump side at the next strobe (failure note 8.1). The
-       model takes the preamplifier's settling from its block bench (4.55 ns
-       to 63 % at slow_cold) and shows the pairs (W8).
+     - One decision per packet at the slow corners: preamplifier loads of
+       two 16 kOhm units and a tail of two in parallel, which settle to
+       63 % in 1.01 ns at slow_cold against 4.55 ns (failure note 2.4).
+     - Met at nominal devices, held by the row regulation_back_to_back.
+       Regulation at 10 uA, runs of their own (schematic pump, extracted
+       comparator and divider): no pair in the nominal records and 8
+       samples at tt, slow_cold and fast_hot but one, a packet lost to the
+       deck's truncation tolerance in sample 8 at slow_cold (failure note
+       7.5), and none at slow_hot_low and slow_passives_fast (the
+       crossings configuration's regulation bench, run alone). Ripple at slow_cold 14.6 against
+       17.9 mV. The model bench at slow_cold reads no pair in either
+       record.
    * - E4
      - The levelup bench has no row and simulates 24 um transfer PMOS where
        the top cell has 48 um; no judged record starts a latch wrong.

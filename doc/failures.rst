@@ -260,6 +260,42 @@ Fix
    Seven units in each load give 11.0 to 11.5 with the preamplifier outputs
    still at 1.19 V at slow_cold.
 
+2.4 Preamplifier lagging the packet at the next strobe
+-------------------------------------------------------
+
+Seen
+   In the regulation records at slow_cold with 10 uA, 2 of 25 toggle
+   intervals at nominal devices were toggles on consecutive decisions, and
+   mismatch samples 2 and 3 had 3 and 4 of 13 (CI run of da6af6f). Each
+   such pair followed a toggle taken one decision late, whose packet left
+   VOUT 3 to 4 mV above the level at which the comparator otherwise
+   declined.
+
+Cause
+   The nominal record at slow_cold with 10 uA was run again with FB, VREF
+   and both preamplifier outputs saved (extracted comparator and divider)
+   and read at every strobe. FB sat 0.65 mV of VOUT below 2/11 of VOUT at
+   every strobe, and less than 0.05 mV more after a toggle, so the divider
+   had settled on each packet. The preamplifier output still lagged by 2.2
+   to 3.0 mV of VOUT at the strobe after every toggle. Its loads of seven
+   16 kOhm units (112 kOhm) settled to 63 % in 4.55 ns at slow_cold
+   (preamp bench, extracted), and the packet lands 18 to 23 ns after its
+   CLK edge.
+
+Fix
+   Two units in each load and two in parallel in the tail (32 and 8 kOhm),
+   which keep 0.55 V across each load and a gain of 9.4 at slow_cold (8.5
+   at ss, 1.7 V, 85 C), with the resistor array redrawn as D T N P P N T D.
+   The extracted preamplifier settles to 63 % in 0.92, 1.01 and 0.83 ns at
+   tt, slow_cold and fast_hot (blocks bench). In the same record the lag after a toggle fell
+   to -0.2 to +0.4 mV of VOUT, no toggle followed another on the next
+   decision, and the ripple fell from 17.9 to 14.6 mV at a mean of
+   5.501 V. The tail draws about 24 uA more, so the no-load supply current
+   at tt rose from 51.4 to 75.6 uA (regulation, nominal). The offset sigma
+   of 30 samples is 2.13, 2.13 and 2.10 mV at tt, slow_cold and fast_hot
+   (offset bench, extracted comparator). The row regulation_back_to_back
+   holds the nominal records at 10 uA to no such pair at every corner.
+
 3. Clock generator
 ==================
 
@@ -922,6 +958,38 @@ Fix
    The regulation, start-up, restart and load-step decks run with device
    bypass. The step limit stays at 0.5 ns, and trtol = 15 stays in the
    regulation deck alone.
+
+7.5 A packet lost under the looser truncation tolerance
+-------------------------------------------------------
+
+Seen
+   With the faster preamplifier (2.4), mismatch sample 8 of the regulation
+   run at slow_cold with 10 uA toggled on two consecutive decisions, at
+   1.192 and 1.215 us, and read 17.0 mV of ripple against 12.6 to 15.0 mV
+   in the other samples. The first of the two toggles delivered no packet:
+   VOUT was 2 mV lower 22 ns after it than before it. Its stage-1 plate
+   CKB1 fell 0.9 ns after the gate phase GB1, against 1.4 to 2.4 ns at
+   every other toggle of that record, while the stage-1 transfer PMOS was
+   still on, and V1 fell from 3.02 to 2.79 V. The decision that asked for
+   it was marginal, with the preamplifier outputs 0.19 mV apart at the
+   strobe and PUMP rising 3 ns after it. The next decision asked for a
+   packet again, as it should. The case resembles 4.3.
+
+Cause
+   The regulation deck's truncation tolerance of 15 (7.3). The same nine
+   records (nominal and eight samples) with the default truncation
+   tolerance, device bypass kept, had no toggle without its packet and no
+   toggle on consecutive decisions. Sample 8 read 5.5199 against 5.5204 V
+   and 12.7 against 17.0 mV, and the nine records took 24.1 against 17.0
+   CPU minutes.
+
+Fix
+   None made. The deck keeps trtol = 15, and the row
+   regulation_back_to_back holds only the nominal records, which read no
+   such pair at either tolerance. Holding the mismatch samples to it needs
+   the default truncation tolerance in the regulation deck, about 1.4
+   times its CPU time, or a stage-1 plate fall taken from its PMOS gate,
+   which would make the lead independent of the time step.
 
 8. Model
 ========
