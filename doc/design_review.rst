@@ -594,8 +594,9 @@ that the crossings check.
 The release that met every binding row on transistors with the comparator
 and divider drawn was read as a designer would, and five whole-rail records
 were run at review (schematic pump, extracted comparator and divider). The
-table keeps each finding with its status at this release, in which the model,
-the planted faults and the datasheet were built and no circuit changed.
+table keeps each finding with its status at this release, in which the
+comparator's preamplifier changed, the level-up bench and the restart states
+were rebuilt, and the stage-2 latch rails were tried but not changed.
 
 .. list-table::
    :header-rows: 1
@@ -615,8 +616,16 @@ the planted faults and the datasheet were built and no circuit changed.
      - Rails that never invert: the latch, its drivers and their n-wells on
        the higher of VOUT and V1, or VOUT held near V1 until the pump lifts
        it.
-     - Open. Rows junction_forward and junction_forward_restart stay
-       missed and listed, with failure note 4.1's analysis to be revised.
+     - Open, and the finding is incomplete. A start-up record at tt with
+       10 uA over 3 us, every switch well saved (run of its own, schematic
+       pump, extracted comparator and divider), reads the inverted rails
+       (1.13 to 1.23 V to 1.4 us) but also 0.8 V at the latch nodes until
+       the span passes the kick at 2.0 us, 0.57 to 0.71 V at the stage-2
+       restorer, NMOS and transfer drains while VOUT lags V1, and 0.59 to
+       0.64 V at stage-1 switches at enable. Six rail designs were run
+       (NMOS bodies on VSS, latch n-wells selected in five ways); the best
+       read 0.98 V, at its own selector. None was taken (failure note 4.1,
+       attempts 5 to 10). Both rows stay missed and listed.
    * - E2
      - The restart deck's start states (V1 at 3.5 V with VOUT at 5.4 V,
        2.6 V with 3.0 V) are not states that the rail reaches: a pause
@@ -648,7 +657,16 @@ the planted faults and the datasheet were built and no circuit changed.
      - moderate
      - Bench from the top cell's stage-2 parameters, a rail pair with VOUT
        below V1, rows on missed flips and static current.
-     - Open. The bench runs in CI with no row.
+     - Built. The bench takes the doubler's default sizes, which are now
+       the top cell's stage-2 sizes, and adds the pairs VOUT 1.0 V under V1
+       2.4 V and VOUT = V1 = 2.8 V. Rows levelup_flips (pairs with a span
+       of 1.5 V or more, where the latch regenerates at DC) and
+       levelup_static (every pair), every corner. levelup bench at tt,
+       slow_cold and fast_hot (schematic): no missed flip at any corner.
+       Static current 2.18, 0.78 and 46.6 uA, missed and listed: latch B
+       midway at a span of 1.0 V at tt, and V1 feeding VOUT through
+       forward-biased latch junctions on the inverted rails at fast_hot,
+       the cause of E1.
    * - E5
      - The whole-rail decks decide near the trip point with trtol = 15 and
        device bypass.
@@ -657,6 +675,15 @@ the planted faults and the datasheet were built and no circuit changed.
      - Regulation at slow_cold with 10 uA at reltol = 1e-4, the default
        truncation tolerance and no bypass, run at review: 5.4986 V, 18.2 mV
        and one pair, against 5.5001 V, 17.9 mV and two pairs in CI.
+   * - E6
+     - The reverse_charge row says any doubler switch but meters stage 2;
+       the failure notes cite sections by number alone; two groups of
+       waveform tests share the names waveform-3.1 to 3.3.
+     - minor
+     - The row's text names the stage-2 switches (transfer PMOS and charge
+       NMOS) and the doubler bench; the notes cite their own sections as
+       failure notes; the crossing tests are waveform-3.5 to 3.7.
+     - Done. make test passes with every test name used once.
 
 6. Review of the third-stage plan
 =================================
