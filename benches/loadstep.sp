@@ -11,7 +11,8 @@ tobdoublerail load step near regulation
 
 *---- stimulus, EN high and no steady load
 .param iload = 0
-.param vdd_start = {vdd} en_start = {vdd} en_time = 1u vref_dc = 1.0
+.param vdd_start = {vdd} en_start = {vdd} en_end = {vdd} en_time = 1u vref_dc = 1.0
+.param clk_pulses = 0
 .include rail.inc
 
 *---- load step, 10 ns edges

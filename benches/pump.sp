@@ -15,7 +15,8 @@ tobdoublerail pump open loop with its output held at two levels
 * VREF at 1.5 V keeps FB below it up to 8.25 V, so every decision asks for
 * a toggle and the pump runs open loop. EN rises at 100 ns, after the rail's
 * own drain on VOUT has been read at rest.
-.param vdd_start = {vdd} en_start = 0 en_time = 100n vref_dc = 1.5
+.param vdd_start = {vdd} en_start = 0 en_end = {vdd} en_time = 100n vref_dc = 1.5
+.param clk_pulses = 0
 .include rail.inc
 
 *---- output held at 5.3 V, then at 5.7 V from 720 ns

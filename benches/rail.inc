@@ -1,18 +1,19 @@
 *------------------------------------------------------------------------------
 * rail.inc  supply, clock, enable, reference and load of the rail
 *------------------------------------------------------------------------------
-* The deck sets vdd_start, en_start, en_time, vref_dc and iload before this
-* include.
+* The deck sets vdd_start, en_start, en_end, en_time, clk_pulses, vref_dc
+* and iload before this include.
 
 *---- supply, from vdd_start to vdd in 100 ns
 vdd    vdd   0     pwl(0 {vdd_start} 100n {vdd})
 
 *---- clock, 20 MHz through 100 Ohm
-vclk   clks  0     pulse(0 {vdd} 5n 0.5n 0.5n 24.5n 50n)
+* CLK stays low after clk_pulses periods. A count of 0 runs it throughout.
+vclk   clks  0     pulse(0 {vdd} 5n 0.5n 0.5n 24.5n 50n {clk_pulses})
 rclk   clks  clk   100
 
-*---- enable from en_start to VDD at en_time, through 1 kOhm
-ven    ens   0     pwl(0 {en_start} {en_time} {en_start} {en_time + 1n} {vdd})
+*---- enable from en_start to en_end at en_time, through 1 kOhm
+ven    ens   0     pwl(0 {en_start} {en_time} {en_start} {en_time + 1n} {en_end})
 ren    ens   en    1k
 
 *---- reference, vref_dc (1.000 V) through 10 kOhm

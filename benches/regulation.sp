@@ -22,7 +22,8 @@ tobdoublerail regulation reached from 5.3 V
 .csparam tstop = {iload > 0 ? (MC_MM_SWITCH > 0 ? 2u : 3u) : (MC_MM_SWITCH > 0 ? 4u : 5u)}
 
 *---- stimulus, EN high throughout
-.param vdd_start = {vdd} en_start = {vdd} en_time = 1u vref_dc = 1.0
+.param vdd_start = {vdd} en_start = {vdd} en_end = {vdd} en_time = 1u vref_dc = 1.0
+.param clk_pulses = 0
 .include rail.inc
 
 *---- start 200 mV low, phase A lifted

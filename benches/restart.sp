@@ -13,7 +13,8 @@ tobdoublerail restart of enable from a held pump state
 .param vrestart = 3.0
 
 *---- stimulus, EN rising at 0.5 us
-.param vdd_start = {vdd} en_start = 0 en_time = 0.5u vref_dc = 1.0
+.param vdd_start = {vdd} en_start = 0 en_end = {vdd} en_time = 0.5u vref_dc = 1.0
+.param clk_pulses = 0
 .include rail.inc
 
 *---- pump held with phase A lifted

@@ -12,7 +12,8 @@ tobdoublerail start-up from 0 V
 .param iload = 10u
 
 *---- stimulus, supply ramped from 0 V and EN rising at 0.5 us
-.param vdd_start = 0 en_start = 0 en_time = 0.5u vref_dc = 1.0
+.param vdd_start = 0 en_start = 0 en_end = {vdd} en_time = 0.5u vref_dc = 1.0
+.param clk_pulses = 0
 .include rail.inc
 
 *---- start from 0 V
