@@ -6,7 +6,10 @@
 * EN at en_start and the last decision PUMP = 0.
 
 *---- NMOS gate levels
-* The off gate rests at VNH, the on gate at VNH plus 93 % of the swing.
+* The off gate rests at VNH and the on gate at VNH plus 93 % of the rise
+* of the opposite flying node. After its transfer that node has shared its
+* charge with the stage output, so it rests at the output, one stage step
+* (VOUT - VIN) above its refilled level, not the plate swing above it.
 .param vnh1_0 = {vdd + 0.18*(v1_0 - vdd)}
 .param vnh2_0 = {v1_0 + 0.11*(vout0 - v1_0)}
 
@@ -14,8 +17,8 @@
 .ic v(vout)={vout0}              v(xdut.v1)={v1_0}
 +   v(xdut.xstage1.fa)={v1_0}    v(xdut.xstage1.fb)={vdd}
 +   v(xdut.xstage2.fa)={vout0}   v(xdut.xstage2.fb)={v1_0}
-+   v(xdut.xstage1.gna)={vnh1_0} v(xdut.xstage1.gnb)={vnh1_0 + 0.93*vdd}
-+   v(xdut.xstage2.gna)={vnh2_0} v(xdut.xstage2.gnb)={vnh2_0 + 0.93*v1_0}
++   v(xdut.xstage1.gna)={vnh1_0} v(xdut.xstage1.gnb)={vnh1_0 + 0.93*(v1_0 - vdd)}
++   v(xdut.xstage2.gna)={vnh2_0} v(xdut.xstage2.gnb)={vnh2_0 + 0.93*(vout0 - v1_0)}
 +   v(xdut.xstage1.lua)={v1_0}   v(xdut.xstage1.luab)=0
 +   v(xdut.xstage1.lub)=0        v(xdut.xstage1.lubb)={v1_0}
 +   v(xdut.xstage2.lua)={vout0}  v(xdut.xstage2.luab)={v1_0}
