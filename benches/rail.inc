@@ -8,8 +8,9 @@
 vdd    vdd   0     pwl(0 {vdd_start} 100n {vdd})
 
 *---- clock, 20 MHz through 100 Ohm
-* CLK stays low after clk_pulses periods. A count of 0 runs it throughout.
-vclk   clks  0     pulse(0 {vdd} 5n 0.5n 0.5n 24.5n 50n {clk_pulses})
+* CLK stays low after clk_pulses periods. A count of 0 runs it throughout,
+* and a negative count holds it low from the start.
+vclk   clks  0     pulse(0 {clk_pulses < 0 ? 0 : vdd} 5n 0.5n 0.5n 24.5n 50n {abs(clk_pulses)})
 rclk   clks  clk   100
 
 *---- enable from en_start to en_end at en_time, through 1 kOhm

@@ -3,7 +3,7 @@
 #------------------------------------------------------------------------------
 
 apply {{directory} {
-    foreach part {record waveform comparator netlist stress charge switch extremes pump} {
+    foreach part {record waveform comparator netlist stress charge switch extremes pump pause} {
         uplevel #0 [list source [file join $directory $part.tcl]]
     }
 }} [file dirname [file normalize [info script]]]

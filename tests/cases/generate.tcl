@@ -423,3 +423,60 @@ set rows [lmap t [lsort -real -unique $times] {
     list $t [expr {$t <= 30e-9 ? 11.4e-3 : 11.4e-3 - 22.8e-3 * (1 - exp(-($t - 30e-9) / 4e-9))}]
 }]
 write_record preamp_step.dat {time diff} $rows
+
+#---- pause records
+
+# VOUT falls 1 V a microsecond from 5.5 V after fall_start until it meets
+# its floor, so every crossing is exact under linear interpolation. CLK has
+# 0.5 ns edges every 125 ns (a 250 ns period) until clock_end. Every other preset node holds a
+# level of its own, so a mirrored name reads another level.
+proc pause_record {name en_high fall_start floor clock_end phase_a toggle end} {
+    set nodes {}
+    foreach stage {1 2} {
+        foreach node {fa fb gna gnb lua luab lub lubb pwa pwb wa wb} {
+            lappend nodes v(xdut.xstage$stage.$node)
+        }
+    }
+    lappend nodes v(xdut.xcomp.q) v(xdut.xcomp.qb)
+
+    set breakpoints [list 0.0 $fall_start [expr {$fall_start + (5.5 - $floor) * 1e-6}] $end]
+    if {$en_high} {
+        lappend breakpoints 2e-6 2.001e-6
+    }
+    if {$toggle ne ""} {
+        lappend breakpoints $toggle [expr {$toggle + 1e-9}]
+    }
+    set clock {0.0 0.0}
+    for {set edge 5e-9} {$edge < $clock_end} {set edge [expr {$edge + 125e-9}]} {
+        set high [expr {round(($edge - 5e-9) / 125e-9) % 2 == 0}]
+        lappend clock $edge [expr {$high ? 0.0 : 1.8}] [expr {$edge + 0.5e-9}] [expr {$high ? 1.8 : 0.0}]
+        lappend breakpoints $edge [expr {$edge + 0.5e-9}]
+    }
+    lappend clock $end [lindex $clock end]
+
+    set enable [expr {$en_high ? {0.0 1.8 2e-6 1.8 2.001e-6 0.0} : {0.0 0.0}}]
+    lappend enable $end 0.0
+    set level [expr {$phase_a ? 1.8 : 0.0}]
+    set phase [list 0.0 $level]
+    if {$toggle ne ""} {
+        lappend phase $toggle $level [expr {$toggle + 1e-9}] [expr {1.8 - $level}]
+    }
+    lappend phase $end [lindex $phase end]
+
+    set rows {}
+    foreach t [timeline $breakpoints 50e-9 150e-9 [list 0.0 $clock_end]] {
+        set vout [expr {max($floor, 5.5 - 1e6 * max(0.0, $t - $fall_start))}]
+        set row [list $t [pwl $enable $t] [pwl $clock $t] [pwl $phase $t] $vout \
+                     [expr {0.5 * $vout + 1.0}]]
+        set index 0
+        foreach node $nodes {
+            lappend row [expr {0.5 + 0.125 * [incr index]}]
+        }
+        lappend rows $row
+    }
+    write_record $name [list time v(en) v(clk) v(xdut.pa) v(vout) v(xdut.v1) {*}$nodes] $rows
+}
+
+pause_record pause_pumped.dat 1 2e-6 2.0 6e-6 1 {} 6e-6
+pause_record pause_rest.dat   0 0.0  1.0 400e-9 0 {} 10e-6
+pause_record pause_toggle.dat 1 2e-6 2.0 6e-6 1 3e-6 6e-6
