@@ -5,7 +5,7 @@ CONFIG  := signoff/tobdoublerail.toml
 CORNER  ?= tt
 
 .PHONY: regulation bench crossings test generated layout plots model-records datasheet \
-        datasheet-records datasheet-plots gnuplot signoff clean
+        datasheet-records datasheet-plots gnuplot pause signoff clean
 
 #---- main job
 # The whole rail at one corner, nominal devices, with and without load:
@@ -98,6 +98,21 @@ datasheet-plots: gnuplot
 gnuplot:
 	dpkg -s gnuplot-nox fonts-dejavu-core >/dev/null 2>&1 || { apt-get update && \
 	    DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox fonts-dejavu-core; }
+
+#---- pause records
+# Pause and decay records at each corner with and without load, outside
+# CI, and the presets that the decay and restart decks take from them. The
+# decay deck starts from the state of the pause records as EN falls, so
+# those come first. Clock-running records are taken at tt only, because
+# each costs as much as a regulation record.
+PAUSE := build/pause
+
+pause: layout
+	$(SIM) pause --out $(PAUSE)/running --corner tt --samples 0 --at iload=0,10u --at clock=1
+	$(SIM) pause --out $(PAUSE)/stopped --corner $(CORNERS) --samples 0 --at iload=0,10u --at clock=0
+	tclsh meas/pause_state.tcl start benches/pause_start.inc $(PAUSE)/running $(PAUSE)/stopped
+	$(SIM) decay --out $(PAUSE)/decay --corner $(CORNERS) --samples 0 --at iload=0,10u
+	tclsh meas/pause_state.tcl restart benches/pause_state.inc $(PAUSE)/running $(PAUSE)/stopped $(PAUSE)/decay
 
 #---- sign-off
 signoff: layout

@@ -17,14 +17,16 @@ tobdoublerail restart of enable from a held pump state
 .param clk_pulses = 0
 .include rail.inc
 
-*---- pump held with phase A lifted
-* V1 and the flying nodes keep the charge they held when EN fell. After a
-* long pause the rail has decayed to 3 V and V1 to 2.6 V; after a short one
-* the rail is still at 5.4 V and V1 has drifted up to 3.5 V through the NMOS
-* gate dividers.
-.param vout0 = {vrestart}
-.param v1_0 = {vrestart > 4 ? 3.5 : 2.6}
-.include rest_state.inc
+*---- pump held with phase A lifted after a pause
+* Every preset comes from a pause record of the rail, named in the include:
+* VOUT at 5.4 V after a short pause, at 3.0 V after a long one, and the
+* floor that the idle rail decays to for vrestart 0.
+.include pause_state.inc
+
+*---- record length
+* From the floor a restart is a start-up from below 1 V, so it takes the
+* 8 us of the start-up record.
+.csparam tstop = {vrestart > 1 ? 6u : 8u}
 
 *---- step control
 * Device bypass takes a fifth to a quarter off the CPU time, with peaks,
@@ -37,7 +39,7 @@ save v(vout) v(en) v(xdut.fb) v(vref)
 .include stress_save.inc
 * Steps are held under 0.5 ns: a longer step across a clock-generator edge
 * converged on the wrong state of its phase flop.
-tran 1n 6u 0 0.5n
+tran 1n $&tstop 0 0.5n
 
 set wr_singlescale
 set wr_vecnames

@@ -59,7 +59,7 @@ puts $channel [list vdd $vdd]
 puts $channel [list iload [format %g [meas::number $env(SIGNOFF_ILOAD)]]]
 puts $channel [list from $from]
 puts $channel [list clock [expr {$clock eq "" ? "running" : "stopped"}]]
-puts $channel [list drift $drift]
+puts $channel [list drift [format %.4g $drift]]
 foreach {name time} $cases {
     set state [dict map {node value} [meas::pause_state $record $time $side] {
         expr {abs($value) < 5e-5 ? "0.0000" : [format %.4f $value]}

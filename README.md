@@ -112,7 +112,7 @@ make regulation
 make test
 ```
 
-`make layout` draws the comparator and divider into `build/layout/`. `make bench BENCH=startup CORNER=slow_cold` runs any other bench at one corner, `make crossings` runs the block benches once at the crossings of the specification's ranges, `make plots` redraws the layout pictures in `doc/plots/`, `make model-records` runs the model's long records at each corner, `make datasheet` runs the benches behind the datasheet's plots and draws them (outside CI, with gnuplot from Debian, which it installs when missing), and `make signoff` runs the whole sign-off of the rail.
+`make layout` draws the comparator and divider into `build/layout/`. `make bench BENCH=startup CORNER=slow_cold` runs any other bench at one corner, `make crossings` runs the block benches once at the crossings of the specification's ranges, `make plots` redraws the layout pictures in `doc/plots/`, `make model-records` runs the model's long records at each corner, `make datasheet` runs the benches behind the datasheet's plots and draws them (outside CI, with gnuplot from Debian, which it installs when missing), `make pause` runs the pause and decay records of the rail at each corner and writes from them the start states of the decay and restart decks (`benches/pause_start.inc` and `benches/pause_state.inc`, outside CI), and `make signoff` runs the whole sign-off of the rail.
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, Netgen, KLayout, Icarus Verilog 13, Tcl and make. `signoff run` on each configuration in `signoff/` judges every row of the specification at every corner, and for the drawn cells also DRC, LVS and extraction. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list.
 
@@ -155,7 +155,7 @@ At the end of a run it prints `vout_min_v`, `vout_max_v`, `toggles` and `pairs`,
 |---|---|
 | `cells/` | one block a file: clkgen, booster, doubler, divider, comparator and the top cell |
 | `layout/` | Magic scripts that draw the comparator and the divider |
-| `benches/` | ngspice decks: regulation, startup, restart, loadstep, offset, doubler, stage1, levelup, divider, clkgen, and the model's pump and preamp block benches, with the shared rail stimulus and rest state |
+| `benches/` | ngspice decks: regulation, startup, restart, loadstep, offset, doubler, stage1, levelup, divider, clkgen, pause and decay, and the model's pump and preamp block benches, with the shared rail stimulus, the rest state and the generated pause states |
 | `meas/` | Tcl measurements run as bench post scripts, the stress probe table and its include generator |
 | `model/` | the real-number model of the rail, its self-checking and record testbenches, the command benches that set it from the block benches, and the long records |
 | `tests/` | tcltest files, `tests/cases/` with the known-answer records and their generator, load profiles and a planted model bug |
