@@ -9,6 +9,11 @@ namespace eval meas {
 
 #---- reading
 
+# Tcl takes nan, inf and hex for doubles, and none is a level.
+proc meas::plain_number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
 # One pause_state.txt, as post_pause.tcl writes it for each record
 proc meas::read_pause_state {path} {
     set channel [open $path]
@@ -28,11 +33,11 @@ proc meas::read_pause_state {path} {
             }
             start - short - long - end {
                 lassign $line - time nodes
-                if {![string is double -strict $time] || [llength $nodes] % 2} {
+                if {![meas::plain_number $time] || [llength $nodes] % 2} {
                     error "read_pause_state: $path: damaged $key line"
                 }
                 dict for {node value} $nodes {
-                    if {![string is double -strict $value]} {
+                    if {![meas::plain_number $value]} {
                         error "read_pause_state: $path: $node is not a number"
                     }
                 }

@@ -132,6 +132,12 @@ test pause-4.4 {an unknown key fails} -body {
     meas::read_pause_state $path
 } -returnCodes error -match glob -result {read_pause_state: * unknown key "middle"}
 
+test pause-4.5 {a node level that is not a number fails} -body {
+    set path [makeFile [join {{corner tt} {vdd 1.8} {iload 0} {from preset} {clock stopped} {drift 0} \
+        {end 1e-3 {v(vout) 1.0 v(xdut.v1) nan}}} \n] not_number.txt]
+    meas::read_pause_state $path
+} -returnCodes error -match glob -result {read_pause_state: *: v(xdut.v1) is not a number}
+
 #---- source of each case
 
 set states [list \
