@@ -633,7 +633,16 @@ were rebuilt, and the stage-2 latch rails were tried but not changed.
      - moderate
      - Start states from pause records of the rail, clock running and
        stopped, and a pause of a millisecond or more.
-     - Open. The restart rows run from the old presets.
+     - Closed for the start states. make pause (pause records with EN low
+       after 2 us of regulation, clock running or stopped, and 2 ms decay
+       records, at tt, slow_cold and fast_hot with 0 and 10 uA) writes them,
+       each column naming its record and time; the transfer n-wells are
+       preset, the on gate rests at VNH + 0.93 (VOUT - VIN), and a third
+       case restarts from the fully decayed rail. V1 falls with VOUT (2.00 V
+       at 3.0 V, no load, tt). Restart at tt with 10 uA (runs of their own):
+       0.32 V after a short pause (met), 0.82 V after a long one and 1.23 V
+       from the decayed rail, at the stage-2 latch nodes. The row stays
+       missed and listed under E1.
    * - E3
      - At slow_cold the decision after a toggle sees only part of its
        packet, so some toggles come in back-to-back pairs, which double the
