@@ -123,7 +123,7 @@ Cause
 Fix
    Smaller plates with wider selectors (2 um and 4 um in stage 2, 5.5 um
    and 10 um in stage 1), which balance the drain and source junctions.
-   The start-up case stays open under 4.1.
+   The start-up case stays open under failure note 4.1.
 
 1.8 Replica clamp draining the upward kick
 ------------------------------------------
@@ -212,6 +212,29 @@ Cause
 Fix
    Most of the width went into the switch: 48 um switches and 48 um plate
    drivers, 8 % of the packet (7.52 mV) and 176 uA at slow_cold.
+
+1.13 Stage-2 latch without a DC flip below 1.5 V of span
+--------------------------------------------------------
+
+Seen
+   With the bench at the top cell's stage-2 sizes (48 um transfer PMOS in
+   place of the 24 um it had simulated), both latches kept their wrong
+   start for 200 ns at a span VOUT - V1 of 0.5 V at every corner, and at
+   1.0 V latch B stayed midway at tt (pgb 3.41 V, 2.18 uA from VOUT) and
+   both stayed wrong at slow_cold. From 1.5 V every gate flipped in 3.7 to
+   17.9 ns with at most 0.53 uA (levelup bench, schematic).
+
+Cause
+   Below about the sum of the NMOS and PMOS thresholds the cross-coupled
+   pair does not regenerate, and the driver's 12 um PMOS sees only the
+   span on its gate. In operation the kicks set the latch at every toggle.
+
+Fix
+   The row levelup_flips counts the pairs from 1.5 V of span, which the
+   rail holds in regulation and after a short pause, and reads none missed
+   at any corner. The static current of every pair stays in
+   levelup_static, which the midway latch at 1.0 V and the inverted rails
+   still miss (failure note 4.1).
 
 2. Comparator
 =============
@@ -553,8 +576,8 @@ Cause
    simulator.
 
 Fix
-   Every whole-circuit deck limits the step to 0.5 ns (failure note 7.2). The case is
-   not rerun on its own.
+   Every whole-circuit deck limits the step to 0.5 ns (failure note
+   7.2). The case is not rerun on its own.
 
 4.4 Start-up overshoot without load
 -----------------------------------
@@ -665,6 +688,32 @@ Fix
    one puts the next toggle's switch-opening kick inside the window in
    which the doubler bench measures this transfer (0.09 ns after its end
    at fast_hot).
+
+4.8 Restart states that the rail never holds
+--------------------------------------------
+
+Seen
+   The restart deck preset V1 at 3.5 V with VOUT at 5.4 V and 2.6 V with
+   3.0 V. Pause records of the rail at tt without load read V1 at 2.94 V
+   when VOUT reaches 5.4 V (4.9 us after EN falls) and 2.00 V at 3.0 V
+   (168 us), and the fully decayed rail holds VOUT 0.95 V under V1 (0.66
+   against 1.61 V after 2 ms). The stage-2 on gate was preset at VNH2 plus
+   0.93 V1, 6.38 V, where the record reads 5.64 V.
+
+Cause
+   V1 was taken to drift up through the NMOS gate dividers, but with EN
+   low both gate strings pull it toward (VOUT + 5 VDD)/6. The on-gate
+   preset took the plate swing, the level just before a transfer, where
+   at rest the gate holds VNH plus 0.93 of the stage's own step VOUT - VIN.
+
+Fix
+   make pause writes the restart presets from pause and decay records at
+   every corner, each column naming its record and time, with the
+   transfer n-wells preset too, and the restart row gains the decayed
+   rail as a third case. The on gate rests at VNH + 0.93 (VOUT - VIN).
+   From these states the restart at tt with 10 uA reads 0.32 V after a
+   short pause and 0.82 and 1.23 V after a long pause and from the
+   decayed rail, at the stage-2 latch nodes (failure note 4.1).
 
 5. Layout
 =========
@@ -1028,25 +1077,26 @@ Fix
 -------------------------------------------------------
 
 Seen
-   With the faster preamplifier (2.4), mismatch sample 8 of the regulation
-   run at slow_cold with 10 uA toggled on two consecutive decisions, at
-   1.192 and 1.215 us, and read 17.0 mV of ripple against 12.6 to 15.0 mV
-   in the other samples. The first of the two toggles delivered no packet:
-   VOUT was 2 mV lower 22 ns after it than before it. Its stage-1 plate
-   CKB1 fell 0.9 ns after the gate phase GB1, against 1.4 to 2.4 ns at
-   every other toggle of that record, while the stage-1 transfer PMOS was
-   still on, and V1 fell from 3.02 to 2.79 V. The decision that asked for
-   it was marginal, with the preamplifier outputs 0.19 mV apart at the
-   strobe and PUMP rising 3 ns after it. The next decision asked for a
-   packet again, as it should. The case resembles 4.3.
+   With the faster preamplifier (failure note 2.4), mismatch sample 8 of
+   the regulation run at slow_cold with 10 uA toggled on two consecutive
+   decisions, at 1.192 and 1.215 us, and read 17.0 mV of ripple against
+   12.6 to 15.0 mV in the other samples. The first of the two toggles
+   delivered no packet: VOUT was 2 mV lower 22 ns after it than before it.
+   Its stage-1 plate CKB1 fell 0.9 ns after the gate phase GB1, against 1.4
+   to 2.4 ns at every other toggle of that record, while the stage-1
+   transfer PMOS was still on, and V1 fell from 3.02 to 2.79 V. The
+   decision that asked for it was marginal, with the preamplifier outputs
+   0.19 mV apart at the strobe and PUMP rising 3 ns after it. The next
+   decision asked for a packet again, as it should. The case resembles
+   failure note 4.3.
 
 Cause
-   The regulation deck's truncation tolerance of 15 (7.3). The same nine
-   records (nominal and eight samples) with the default truncation
-   tolerance, device bypass kept, had no toggle without its packet and no
-   toggle on consecutive decisions. Sample 8 read 5.5199 against 5.5204 V
-   and 12.7 against 17.0 mV, and the nine records took 24.1 against 17.0
-   CPU minutes.
+   The regulation deck's truncation tolerance of 15 (failure note 7.3). The
+   same nine records (nominal and eight samples) with the default
+   truncation tolerance, device bypass kept, had no toggle without its
+   packet and no toggle on consecutive decisions. Sample 8 read 5.5199
+   against 5.5204 V and 12.7 against 17.0 mV, and the nine records took
+   24.1 against 17.0 CPU minutes.
 
 Fix
    None made. The deck keeps trtol = 15, and the row
@@ -1055,6 +1105,23 @@ Fix
    the default truncation tolerance in the regulation deck, about 1.4
    times its CPU time, or a stage-1 plate fall taken from its PMOS gate,
    which would make the lead independent of the time step.
+
+7.6 Phase flop flipped in a decay record with the clock running
+---------------------------------------------------------------
+
+Seen
+   An early 2 ms decay record at tt with 10 uA, run with large time steps
+   and CLK running, moved the phase with EN low.
+
+Cause
+   A clock edge crossed inside one long step, as in failure note 7.2.
+
+Fix
+   The decay deck holds CLK low throughout and starts from the state that
+   the pause record holds as EN falls, and the pause post script fails
+   any record whose phase moves after EN falls. Over the
+   first 10 us the clock-stopped and clock-running pause records differ
+   by at most 1.1 mV on VOUT and 4 mV on V1.
 
 8. Model
 ========
