@@ -24,9 +24,12 @@ tobdoublerail restart of enable from a held pump state
 .include pause_state.inc
 
 *---- record length
-* From the floor a restart is a start-up from below 1 V, so it takes the
-* 8 us of the start-up record.
-.csparam tstop = {vrestart > 1 ? 6u : 8u}
+* Each record ends 2 us of final window after its slowest corner settles
+* (CI run of this release): 0.17 us after enable from 5.4 V, 2.55 us from
+* 3.0 V and 3.92 us from the floor, all at slow_cold. The restart bench
+* starts after the locked rows' benches, so its longest record sets the
+* end of the sign-off.
+.csparam tstop = {vrestart > 4 ? 3u : vrestart > 1 ? 6u : 7u}
 
 *---- step control
 * Device bypass takes a fifth to a quarter off the CPU time, with peaks,
