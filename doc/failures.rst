@@ -957,6 +957,33 @@ Fix
    figures no longer match. The patched copy reads 36.3 kOhm, and the
    next CI run caught the fault.
 
+6.8 A decision racing the capture edge read as a toggle without request
+------------------------------------------------------------------------
+
+Seen
+   In the first CI run with the faster preamplifier, mismatch sample 2 of
+   the regulation record at slow_cold with 10 uA stopped with a toggle
+   without request at 0.666 us, so the rows vout and regulation_toggles
+   had no value there. PUMP fell about 7.5 ns after its CLK edge, on a
+   decision with VOUT 0.1 mV from its trip point, and crossed VDD/2 about
+   0.3 ns before the capture edge. The flop still took the high request
+   and toggled.
+
+Cause
+   The measurement read PUMP at the capture edge itself, but the flop sees
+   it through the toggle gate and its master latch, so a decision that
+   lands just before the edge may not have reached it. A decision near the
+   trip point can come arbitrarily late, and either outcome of the race is
+   a correct toggle of the loop.
+
+Fix
+   The request counts as taken when PUMP was high at any time in the 1 ns
+   before the capture edge, and such a toggle is counted as a late
+   decision (two known-answer tests, 0.5 and 2 ns before the edge). A flop
+   that changes state by itself, with PUMP low for the whole nanosecond,
+   still stops the record. The record then reads one late decision and
+   5.5023 V (post script rerun on the CI record).
+
 7. Simulation
 =============
 

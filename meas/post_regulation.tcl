@@ -49,10 +49,11 @@ if {!$pumped} {
 }
 
 #---- requests
-# The phase may move only on a pump request. A toggle with PUMP low at its
-# capture edge means the phase flop changed state by itself, and no figure
-# of the record holds. A decision that comes after the capture edge leaves
-# the previous one on PUMP for that toggle; those are counted.
+# The phase may move only on a pump request. A toggle with PUMP low over
+# the whole nanosecond before its capture edge means the phase flop changed
+# state by itself, and no figure of the record holds. A decision that comes
+# after the capture edge, or races it within that nanosecond, leaves the
+# previous one on PUMP for that toggle; those are counted.
 set capture [column v(xdut.xclkgen.capture)]
 set unrequested [meas::unrequested $times [column v(xdut.pa)] [column v(xdut.pump)] $capture [expr {$vdd / 2}]]
 puts "unrequested_toggles = [llength $unrequested]"

@@ -95,15 +95,26 @@ proc meas::crossings {times values threshold {direction either}} {
 }
 
 # Each crossing of phase, either way, as {time taken toggled}: the request
-# at the last rising capture edge before it, which the flop acted on, and
-# the request at the crossing itself.
-proc meas::requests {times phase request capture threshold} {
+# that the flop acted on at the last rising capture edge before it, and the
+# request at the crossing itself. The flop sees the request through the
+# toggle gate and its master latch, so a decision that lands within the
+# aperture before the capture edge may still have been taken. The highest
+# request over that aperture counts as taken, and a toggle on such a race
+# reads as a late decision, not as one without request.
+proc meas::requests {times phase request capture threshold {aperture 1e-9}} {
     set edges [meas::crossings $times $capture $threshold rise]
     set result {}
     foreach time [meas::crossings $times $phase $threshold] {
-        set taken [meas::capture_before $edges $time]
-        lappend result [list $time [meas::value_at $times $request $taken] \
-            [meas::value_at $times $request $time]]
+        set edge [meas::capture_before $edges $time]
+        set from [expr {max([lindex $times 0], $edge - $aperture)}]
+        set taken [meas::value_at $times $request $edge]
+        foreach t $times value $request {
+            if {$t > $from && $t < $edge && $value > $taken} {
+                set taken $value
+            }
+        }
+        set taken [expr {max($taken, [meas::value_at $times $request $from])}]
+        lappend result [list $time $taken [meas::value_at $times $request $time]]
     }
     return $result
 }

@@ -177,6 +177,21 @@ test waveform-5.4 {a request that falls between capture and toggle is late} -bod
     meas::late_requests $times $phase $request $capture 0.9
 } -match within -result {240e-9 0.2e-9}
 
+set race [lmap t $times {expr {$t < 94.5e-9 ? 1.8 : 0.0}}]
+
+test waveform-5.6 {a request that falls 0.5 ns before the capture edge was taken} -body {
+    lmap found [list [meas::unrequested $times $phase $race $capture 0.9] \
+                     [meas::late_requests $times $phase $race $capture 0.9]] {
+        lmap time $found {format %.3g $time}
+    }
+} -result {{1.6e-07 2.4e-07} 1e-07}
+
+set early [lmap t $times {expr {$t < 93e-9 ? 1.8 : 0.0}}]
+
+test waveform-5.7 {a request that falls 2 ns before the capture edge was not} -body {
+    llength [meas::unrequested $times $phase $early $capture 0.9]
+} -result 3
+
 test waveform-5.5 {a toggle with no capture edge before it fails} -body {
     meas::unrequested $times $phase $request [lrepeat [llength $times] 0.0] 0.9
 } -returnCodes error -match glob -result {capture_before: no rising capture edge before *}
