@@ -964,10 +964,9 @@ Seen
    In the first CI run with the faster preamplifier, mismatch sample 2 of
    the regulation record at slow_cold with 10 uA stopped with a toggle
    without request at 0.666 us, so the rows vout and regulation_toggles
-   had no value there. PUMP fell about 7.5 ns after its CLK edge, on a
-   decision with VOUT 0.1 mV from its trip point, and crossed VDD/2 about
-   0.3 ns before the capture edge. The flop still took the high request
-   and toggled.
+   had no value there. PUMP fell about 7.2 ns after its CLK edge, on a
+   decision near the trip point, and crossed VDD/2 0.41 ns before the
+   capture edge. The flop still took the high request and toggled.
 
 Cause
    The measurement read PUMP at the capture edge itself, but the flop sees
