@@ -109,8 +109,8 @@ while run < 9
   * Below about 1.5 V of span, near the sum of the NMOS and PMOS
   * thresholds, the latch does not regenerate at DC and the kicks set it at
   * every toggle. Those pairs are counted apart, and their static current
-  * still enters the current figure.
-  let required = vout_level - v1_level ge 1.5
+  * still enters the current figure. The margin keeps 4.6 - 3.1 V in.
+  let required = vout_level - v1_level ge 1.49
 
   *---- flip times of both transfer gates
   * A settled gate from a wrong start more than 0.2 V away must cross the

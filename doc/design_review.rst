@@ -588,6 +588,81 @@ CPU minutes is not. The next cuts are those of the previous release: a
 clock generator and booster with fewer devices, which changes the timing
 that the crossings check.
 
+The release after it adds the level-up rows (three short runs), a third
+restart case from the decayed rail and the back-to-back row, which reads
+the regulation records already run. Its first CI run, on d4a5adb, took 42.4
+minutes and 277 CPU minutes and failed: the level-up rows named no reason
+for a bench without VDD, and one regulation sample stopped on a decision
+that raced its capture edge (failure note 6.8). In it the restart bench,
+queued after the locked rows' benches, ended 36 minutes into the run. Two
+changes followed. Each restart record now ends 2 us after its slowest
+corner settles (3, 6 and 7 us in place of 6, 6 and 8 us), and CI starts the
+comparator's and divider's sign-offs beside the rail's instead of after it.
+
+The CI run of 5144c3e (a clean clone with an empty HOME, 2026-12-22, eight
+cores, no other load) took 28.4 minutes and 206 CPU minutes, exit 0. The
+main job ended after 4.7 minutes and the rail's sign-off after 28.4 minutes
+(faults 1.9). The same runs took about 1.4 times longer each in the run of
+d4a5adb (the model bench 295 against 196 s, a start-up 518 against 377 s a
+run) on the same machine, so the margin to 40 minutes depends on the
+machine's speed on the day. The table gives each bench's share of the run
+of 5144c3e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration, bench
+     - Runs
+     - Time per run, mean (longest)
+     - Time in all
+   * - rail, regulation
+     - 54
+     - 103 s (238 s, tt without load, sample 1)
+     - 93 min
+   * - rail, restart
+     - 9
+     - 275 s (457 s, slow_cold from the decayed rail)
+     - 41 min
+   * - rail, startup
+     - 6
+     - 377 s (484 s, slow_cold, 10 uA)
+     - 38 min
+   * - rail, doubler
+     - 3
+     - 182 s (190 s)
+     - 9.1 min
+   * - rail, loadstep
+     - 3
+     - 157 s (171 s)
+     - 7.8 min
+   * - rail, model
+     - 2
+     - 196 s (201 s, slow_cold)
+     - 6.5 min
+   * - rail, levelup
+     - 3
+     - 75 s (83 s, slow_cold)
+     - 3.7 min
+   * - rail, offset
+     - 90
+     - 2 s (2 s)
+     - 2.8 min
+   * - rail, blocks
+     - 1
+     - 55 s
+     - 0.9 min
+   * - comparator, offset
+     - 90
+     - 7 s (12 s), beside the rail
+     - 10.3 min
+   * - divider, divider
+     - 3
+     - 30 s (31 s), beside the rail
+     - 1.5 min
+
+In that run the aim of 40 minutes is met and the aim of 200 CPU minutes
+is missed by 6; in the slower run neither was.
+
 5. Review of the drawn-core release
 ===================================
 
