@@ -661,7 +661,11 @@ of 5144c3e.
      - 1.5 min
 
 In that run the aim of 40 minutes is met and the aim of 200 CPU minutes
-is missed by 6; in the slower run neither was.
+is missed by 6; in the slower run neither was. The CI run of bfea759, whose
+circuits and benches differ from 5144c3e only in the level-up bench's span
+margin, took 35.3 minutes and 249 CPU minutes, exit 0, with the same
+verdicts and figures; its runs were again slower each (a start-up 606
+against 377 s).
 
 5. Review of the drawn-core release
 ===================================

@@ -527,7 +527,7 @@ Analysis
       selector's output. The new selector's drain read 1.09 V. Reverse
       charge 4.32 %.
    10. Attempt 6 with the transfer well selectors widened from 2 to 4 um.
-       The start-up figure fell from 1.25 to 0.98 V, at the new pair, but
+       The start-up figure at tt fell from 1.23 to 0.98 V, at the new pair, but
        the stage-1 latch (in its own well now) read 0.89 V and the
        transfer drains 0.62 V. Reverse charge 4.18 %.
 
