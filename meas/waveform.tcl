@@ -107,13 +107,8 @@ proc meas::requests {times phase request capture threshold {aperture 1e-9}} {
     foreach time [meas::crossings $times $phase $threshold] {
         set edge [meas::capture_before $edges $time]
         set from [expr {max([lindex $times 0], $edge - $aperture)}]
-        set taken [meas::value_at $times $request $edge]
-        foreach t $times value $request {
-            if {$t > $from && $t < $edge && $value > $taken} {
-                set taken $value
-            }
-        }
-        set taken [expr {max($taken, [meas::value_at $times $request $from])}]
+        lassign [meas::window $times $request $from $edge] - before
+        set taken [tcl::mathfunc::max {*}$before]
         lappend result [list $time $taken [meas::value_at $times $request $time]]
     }
     return $result
