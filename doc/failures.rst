@@ -983,6 +983,26 @@ Fix
    still stops the record. The record then reads one late decision and
    5.5023 V (post script rerun on the CI record).
 
+6.9 Level-up rows that did not run, and a pair left out by rounding
+-------------------------------------------------------------------
+
+Seen
+   In the first CI run with the level-up rows both rows read as errors:
+   signoff refuses a row at every corner on a deck that never uses VDD
+   unless the row says why. Once they ran, the bench's largest flip time
+   read 4.28 ns at tt although the pair at V1 3.1 V and VOUT 4.6 V flipped
+   in 11.9 ns.
+
+Cause
+   The rows had no reason. The bench compared the span 4.6 - 3.1 with
+   1.5 V in floating point, which left that pair out of the pairs that
+   must flip.
+
+Fix
+   Each row names why the bench has no VDD, and the bench compares the
+   span with 1.49 V. The flip times then read 11.9, 17.9 and 9.3 ns at tt,
+   slow_cold and fast_hot, with no missed flip (levelup bench, schematic).
+
 7. Simulation
 =============
 
